@@ -14,7 +14,7 @@ NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 BACKOFF   := $(shell sed -n 's/.*parameter int BACKOFF *= *\([0-9]*\).*/\1/p' rtl/qtank_seq.sv)
 COSIM     := build/cosim/qtank_seq.vvp build/cosim/qtank_seq_cosim.so
 
-.PHONY: all netlists cosim typ corners crossings tmsearch model layout plots test unit sequencer flow signoff pending clean
+.PHONY: all netlists cosim typ corners crossings tmsearch blocks model layout plots test unit sequencer flow signoff pending clean
 
 all: netlists cosim
 
@@ -54,6 +54,10 @@ crossings: netlists cosim
 
 tmsearch: netlists cosim
 	$(SIGNOFF) sim $(CONFIG) system --corner $(CORNER)
+
+# The block testbenches run from their own folder, where their .spiceinit is.
+blocks: netlists
+	bash benches/blocks/run_blocks.sh
 
 model:
 	@echo "make model: the Verilog-A model is not built yet (signoff/pending)" >&2; exit 1

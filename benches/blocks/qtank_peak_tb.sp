@@ -3,9 +3,11 @@ qtank_peak block testbench
 * qtank_peak_tb.sp   peak detector with comparator on a live tank
 * ======================================================================
 
+* Run this deck from its own folder, because ngspice reads the .spiceinit
+* that sets ngbehavior=hsa for the kit's models only from there.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/xschem/qtank_peak.spice
-.include build/xschem/qtank_strongarm.spice
+.include ../../build/xschem/qtank_peak.spice
+.include ../../build/xschem/qtank_strongarm.spice
 
 .temp 27
 .param vdd = 1.8

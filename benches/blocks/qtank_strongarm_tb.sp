@@ -3,8 +3,10 @@ qtank_strongarm block testbench
 * qtank_strongarm_tb.sp   comparator offset, decision time and idle current
 * ======================================================================
 
+* Run this deck from its own folder, because ngspice reads the .spiceinit
+* that sets ngbehavior=hsa for the kit's models only from there.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
-.include build/xschem/qtank_strongarm.spice
+.include ../../build/xschem/qtank_strongarm.spice
 
 .temp 27
 .param vdd = 1.8

@@ -265,6 +265,39 @@ def tone_amplitude(t, v, freq, t_start, t_stop):
     return float(math.hypot(solution[0], solution[1]))
 
 
+def tone_phasor(t, v, freq, t_start, t_stop):
+    """Complex amplitude P of a tone inside a time window, the tone being
+    Re(P exp(j 2 pi f t)) with t counted from zero, so that phasors from
+    one run share their reference. Fitted as in tone_amplitude."""
+    time = _axis(t, "time", minimum=3)
+    wave = _samples(v, "waveform", time.size, complex_data=False)
+    freq = _scalar(freq, "tone frequency", positive=True)
+    t_start = _scalar(t_start, "window start")
+    t_stop = _scalar(t_stop, "window stop")
+    if t_stop <= t_start:
+        raise MeasurementError(f"window stop {t_stop:.6g} s is not after its start {t_start:.6g} s")
+    if t_start < time[0] or t_stop > time[-1]:
+        raise MeasurementError(
+            f"window {t_start:.6g} to {t_stop:.6g} s is outside the data "
+            f"{time[0]:.6g} to {time[-1]:.6g} s")
+    if (t_stop - t_start) * freq < 1.0:
+        raise MeasurementError("the window holds less than one period of the tone")
+
+    inside = (time > t_start) & (time < t_stop)
+    window = np.concatenate(([t_start], time[inside], [t_stop]))
+    values = np.interp(window, time, wave)
+    if window.size < 4.0 * (t_stop - t_start) * freq:
+        raise MeasurementError(
+            f"{window.size} samples in the window, fewer than 4 per period of the tone")
+
+    spans = np.diff(window)
+    weight = np.sqrt(0.5 * (np.concatenate((spans, [0.0])) + np.concatenate(([0.0], spans))))
+    phase = 2.0 * np.pi * freq * window
+    basis = np.column_stack((np.cos(phase), np.sin(phase), np.ones_like(phase)))
+    solution = np.linalg.lstsq(basis * weight[:, None], values * weight, rcond=None)[0]
+    return complex(solution[0], -solution[1])
+
+
 def envelope_decay_db(t, v, freq, early, late):
     """Tone amplitude in the early window over the late one, in dB."""
     windows = []
@@ -279,6 +312,64 @@ def envelope_decay_db(t, v, freq, early, late):
     if first <= 0.0 or last <= 0.0:
         raise MeasurementError("a window holds no tone at all")
     return 20.0 * math.log10(first / last)
+
+
+# ----------------------------------------------------------------------------
+#  Rise with amplitude
+# ----------------------------------------------------------------------------
+
+def _curve(amplitude, value):
+    level = _axis(amplitude, "amplitude")
+    if level[0] <= 0.0:
+        raise MeasurementError(f"amplitudes must be positive, the first is {level[0]:.6g}")
+    return level, _samples(value, "values", level.size, complex_data=False)
+
+
+def rise_point(amplitude, conductance, rise):
+    """Amplitude at which the conductance first exceeds its value at the
+    first, small-signal point by the fraction rise, linear in amplitude
+    squared between points."""
+    level, conductance = _curve(amplitude, conductance)
+    rise = _scalar(rise, "rise", positive=True)
+    if conductance[0] <= 0.0:
+        raise MeasurementError(
+            f"the small-signal conductance is {conductance[0]:.6g}, a rise needs it positive")
+
+    relative = conductance / conductance[0] - 1.0
+    beyond = np.nonzero(relative >= rise)[0]
+    if beyond.size == 0:
+        raise MeasurementError(
+            f"the conductance rises at most {100.0 * np.max(relative):.2f} % up to "
+            f"{level[-1]:.6g}, never {100.0 * rise:.2f} %")
+    index = int(beyond[0])
+    fraction = (rise - relative[index - 1]) / (relative[index] - relative[index - 1])
+    square = level[index - 1] ** 2 + fraction * (level[index] ** 2 - level[index - 1] ** 2)
+    return float(math.sqrt(square))
+
+
+def at_amplitude(amplitude, value, at):
+    """Value at one amplitude, linear in amplitude squared between points.
+
+    Below the first point its value holds, as that point is small signal.
+    """
+    level, value = _curve(amplitude, value)
+    at = _scalar(at, "amplitude", positive=True)
+    if at > level[-1]:
+        raise MeasurementError(f"amplitude {at:.6g} is above the last point {level[-1]:.6g}")
+    return float(np.interp(at * at, level * level, value))
+
+
+def square_fit(amplitude, value, up_to):
+    """Intercept and slope of value against amplitude squared, fitted by
+    least squares over the points at or below up_to."""
+    level, value = _curve(amplitude, value)
+    up_to = _scalar(up_to, "amplitude limit", positive=True)
+    chosen = level <= up_to
+    if np.count_nonzero(chosen) < 2:
+        raise MeasurementError(
+            f"{np.count_nonzero(chosen)} points at or below {up_to:.6g}, at least 2 are needed")
+    slope, intercept = np.polyfit(level[chosen] ** 2, value[chosen], 1)
+    return float(intercept), float(slope)
 
 
 # ----------------------------------------------------------------------------
@@ -318,21 +409,25 @@ def worst(values, key, pick=min):
 # ----------------------------------------------------------------------------
 
 def noise_figure_db(input_noise_v_per_rthz, source_ohm=100.0, *, temp_c):
-    """Input-referred noise power over the source resistor's own 4kTR."""
+    """Noise figure with the source resistor taken at 290 K."""
     density = _scalar(input_noise_v_per_rthz, "input noise", positive=True)
     source_ohm = _scalar(source_ohm, "source resistance", positive=True)
     temp_c = _scalar(temp_c, "temperature")
+    if temp_c + KELVIN <= 0.0:
+        raise MeasurementError(f"temperature {temp_c:.6g} C is below absolute zero")
 
-    # The reference is the source at the simulation temperature, not the
-    # 290 K of the standard definition, because the source resistor of the
-    # noise bench makes its noise at the circuit temperature.
+    # The input-referred density of .noise holds the source resistor's own
+    # noise at the simulation temperature. That part is removed and the rest
+    # is compared with the source at 290 K, as the standard noise factor has it.
     source = 4.0 * BOLTZMANN * (temp_c + KELVIN) * source_ohm
-    ratio = density * density / source
-    if ratio < 1.0 - 1e-9:
+    reference = 4.0 * BOLTZMANN * 290.0 * source_ohm
+    total = density * density
+    if total < source * (1.0 - 1e-9):
         raise MeasurementError(
             f"input noise {density:.4g} V/rtHz is below the source's own "
             f"{math.sqrt(source):.4g} V/rtHz")
-    return 10.0 * math.log10(ratio)
+    added = max(total - source, 0.0)
+    return 10.0 * math.log10(1.0 + added / reference)
 
 
 def psrr_db(supply_ac, out_diff_ac):

@@ -256,6 +256,123 @@ def test_tone_bad_input_raises():
         measure.envelope_decay_db(time, wave, 1950e6, 10e-9, (40e-9, 50e-9))
 
 
+@pytest.mark.parametrize("start", [0.0, 13.7e-9])
+def test_tone_phasor_against_known_tones(start):
+    time = uneven_time(60e-9)
+    cosine = (0.3 * np.cos(2 * np.pi * 1950e6 * time + 0.7)
+              + 0.02 * np.sin(2 * np.pi * 100e6 * time) + 0.45)
+    phasor = measure.tone_phasor(time, cosine, 1950e6, start, start + 20 / 1950e6)
+    assert phasor == pytest.approx(0.3 * np.exp(0.7j), abs=2e-4)
+    sine = 1.5e-3 * np.sin(2 * np.pi * 1950e6 * time)
+    phasor = measure.tone_phasor(time, sine, 1950e6, start, start + 16 / 1950e6)
+    assert phasor == pytest.approx(-1.5e-3j, abs=1e-8)
+
+
+def test_tone_phasor_gives_conductance_and_susceptance():
+    # 2 mA into 1.1 mS in parallel with +0.4 mS of susceptance
+    time = uneven_time(60e-9)
+    admittance = 1.1e-3 + 0.4e-3j
+    omega = 2 * np.pi * 1950e6
+    voltage = np.real(2e-3 / admittance * np.exp(1j * omega * time))
+    current = 2e-3 * np.cos(omega * time)
+    ratio = (measure.tone_phasor(time, current, 1950e6, 20e-9, 20e-9 + 16 / 1950e6)
+             / measure.tone_phasor(time, voltage, 1950e6, 20e-9, 20e-9 + 16 / 1950e6))
+    assert ratio.real == pytest.approx(1.1e-3, rel=1e-4)
+    assert ratio.imag == pytest.approx(0.4e-3, rel=1e-3)
+
+
+def test_tone_phasor_bad_input_raises():
+    time = uneven_time(60e-9)
+    wave = np.sin(2 * np.pi * 1950e6 * time)
+    for arguments in [
+        (time, wave, 1950e6, 50e-9, 70e-9),
+        (time, wave, 1950e6, 20e-9, 10e-9),
+        (time, wave, 1950e6, 10e-9, 10.1e-9),
+        (time[::-1], wave, 1950e6, 10e-9, 20e-9),
+        (time, wave[:-1], 1950e6, 10e-9, 20e-9),
+        (time, np.where(time > 15e-9, np.nan, wave), 1950e6, 10e-9, 20e-9),
+        (None, None, 1950e6, 10e-9, 20e-9),
+    ]:
+        with pytest.raises(MeasurementError):
+            measure.tone_phasor(*arguments)
+
+
+# ----------------------------------------------------------------------------
+#  Rise with amplitude
+# ----------------------------------------------------------------------------
+
+SWINGS = np.array([0.010, 0.060, 0.110, 0.170, 0.240, 0.300, 0.380])
+
+
+def square_law(swing, small=1.075e-3, slope=2.5e-3):
+    return small + slope * np.asarray(swing) ** 2
+
+
+def test_rise_point_of_square_law():
+    # 12.2 % over the value at 10 mV, so V^2 = 0.122 (1.075e-3 + 2.5e-7) / 2.5e-3 + 1e-4
+    expected = math.sqrt(0.122 * (1.075e-3 + 2.5e-7) / 2.5e-3 + 1e-4)
+    assert expected == pytest.approx(0.2292, abs=1e-4)
+    assert measure.rise_point(SWINGS, square_law(SWINGS), 0.122) == pytest.approx(
+        expected, rel=1e-9)
+    coarse = SWINGS[[0, 3, 6]]
+    assert measure.rise_point(coarse, square_law(coarse), 0.122) == pytest.approx(
+        expected, rel=1e-9)
+
+
+def test_rise_point_takes_the_first_crossing():
+    # 10 % is first passed between 60 and 110 mV, halfway in V^2, and again above 170 mV
+    conductance = np.array([1.0, 1.05, 1.15, 1.08, 1.30, 1.5, 1.7]) * 1e-3
+    expected = math.sqrt(0.060 ** 2 + 0.5 * (0.110 ** 2 - 0.060 ** 2))
+    assert measure.rise_point(SWINGS, conductance, 0.10) == pytest.approx(expected, rel=1e-9)
+
+
+def test_value_at_amplitude():
+    loss = 4.55 + 6.0 * SWINGS ** 2
+    assert measure.at_amplitude(SWINGS, loss, 0.2292) == pytest.approx(
+        4.55 + 6.0 * 0.2292 ** 2, abs=1e-3)
+    assert measure.at_amplitude(SWINGS, loss, 0.380) == pytest.approx(4.55 + 6.0 * 0.380 ** 2)
+    assert measure.at_amplitude(SWINGS, loss, 0.004) == pytest.approx(4.55 + 6.0 * 0.010 ** 2)
+    with pytest.raises(MeasurementError, match="above the last"):
+        measure.at_amplitude(SWINGS, loss, 0.400)
+
+
+def test_square_fit_over_the_points_below_the_limit():
+    conductance = square_law(SWINGS)
+    conductance[-2:] *= 1.3
+    small, slope = measure.square_fit(SWINGS, conductance, 0.2292)
+    assert small == pytest.approx(1.075e-3, rel=1e-9)
+    assert slope == pytest.approx(2.5e-3, rel=1e-9)
+    assert measure.square_fit(SWINGS, conductance, 0.380)[1] > 3.0e-3
+
+
+def test_rise_bad_input_raises():
+    conductance = square_law(SWINGS)
+    for swings, values in [
+        ([], []),
+        (None, None),
+        (SWINGS[:1], conductance[:1]),
+        (SWINGS[::-1], conductance[::-1]),
+        (SWINGS, conductance[:-1]),
+        (SWINGS, np.where(SWINGS > 0.2, np.nan, conductance)),
+        (SWINGS - 0.010, conductance),
+        (SWINGS, -conductance),
+        (SWINGS, 2.3e-3 - conductance),
+        (SWINGS, ["a"] * SWINGS.size),
+    ]:
+        with pytest.raises(MeasurementError):
+            measure.rise_point(swings, values, 0.122)
+    with pytest.raises(MeasurementError, match="never"):
+        measure.rise_point(SWINGS[:3], conductance[:3], 0.122)
+    for rise in [0.0, -0.122, float("nan"), "one dB"]:
+        with pytest.raises(MeasurementError):
+            measure.rise_point(SWINGS, conductance, rise)
+    with pytest.raises(MeasurementError, match="at least 2"):
+        measure.square_fit(SWINGS, conductance, 0.050)
+    for at in [0.0, -0.1, float("nan"), None]:
+        with pytest.raises(MeasurementError):
+            measure.at_amplitude(SWINGS, conductance, at)
+
+
 # ----------------------------------------------------------------------------
 #  Worst over back-off codes
 # ----------------------------------------------------------------------------
@@ -292,16 +409,42 @@ def test_worst_bad_input_raises():
 # ----------------------------------------------------------------------------
 
 def test_noise_figure_hand_values():
-    # 4kTR of 100 ohm at 300.15 K is 1.6576e-18 V^2/Hz
-    assert measure.noise_figure_db(4.0e-9, 100.0, temp_c=27.0) == pytest.approx(9.8464, abs=1e-3)
+    # 4kTR of 100 ohm is 1.6016e-18 V^2/Hz at 290 K and 1.6576e-18 V^2/Hz at 300.15 K
+    assert measure.noise_figure_db(4.0e-9, 100.0, temp_c=27.0) == pytest.approx(9.9805, abs=1e-3)
     source = math.sqrt(1.657607e-18)
     assert measure.noise_figure_db(source * math.sqrt(2.0), temp_c=27.0) == pytest.approx(
-        3.0103, abs=1e-3)
-    assert measure.noise_figure_db(4.0e-9, 200.0, temp_c=27.0) == pytest.approx(
-        9.8464 - 3.0103, abs=1e-3)
-    # colder source, less reference noise
+        3.0856, abs=1e-3)
+    assert measure.noise_figure_db(4.0e-9, 200.0, temp_c=27.0) == pytest.approx(6.9549, abs=1e-3)
     assert measure.noise_figure_db(4.0e-9, 100.0, temp_c=-40.0) == pytest.approx(
-        9.8464 + 10.0 * math.log10(300.15 / 233.15), abs=1e-3)
+        10.0802, abs=1e-3)
+
+
+def source_noise(temp_c, source_ohm=100.0):
+    return 4.0 * measure.BOLTZMANN * (temp_c + measure.KELVIN) * source_ohm
+
+
+@pytest.mark.parametrize("temp_c", [85.0, -40.0])
+@pytest.mark.parametrize("factor", [1.0, 1.5, 4.0, 20.0])
+def test_noise_figure_takes_source_at_290_kelvin(temp_c, factor):
+    # added noise of (F - 1) times the source at 290 K, on top of the source at temp_c
+    added = (factor - 1.0) * source_noise(290.0 - measure.KELVIN)
+    density = math.sqrt(source_noise(temp_c) + added)
+    assert measure.noise_figure_db(density, 100.0, temp_c=temp_c) == pytest.approx(
+        10.0 * math.log10(factor), abs=1e-6)
+
+
+def test_noise_figure_hot_and_cold_hand_values():
+    # F = 4 at 85 C and at -40 C, where the source at temp_c would read 5.35 dB and 6.75 dB
+    density_hot = math.sqrt(1.977918e-18 + 3.0 * 1.601553e-18)
+    density_cold = math.sqrt(1.287593e-18 + 3.0 * 1.601553e-18)
+    assert measure.noise_figure_db(density_hot, temp_c=85.0) == pytest.approx(6.0206, abs=1e-3)
+    assert measure.noise_figure_db(density_cold, temp_c=-40.0) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_noise_figure_at_290_kelvin():
+    # the two references agree here, so a doubled source reads 3 dB
+    density = math.sqrt(2.0 * 1.601553e-18)
+    assert measure.noise_figure_db(density, temp_c=16.85) == pytest.approx(3.0103, abs=1e-3)
 
 
 def test_noise_figure_bad_input_raises():
@@ -311,6 +454,15 @@ def test_noise_figure_bad_input_raises():
             measure.noise_figure_db(density, source, temp_c=27.0)
     with pytest.raises(TypeError):
         measure.noise_figure_db(4e-9, 100.0)
+
+    # above the source at 27 C and at 290 K, below it at 85 C
+    assert measure.noise_figure_db(1.35e-9, 100.0, temp_c=27.0) > 0.0
+    with pytest.raises(MeasurementError):
+        measure.noise_figure_db(1.35e-9, 100.0, temp_c=85.0)
+
+    for temp_c in [float("nan"), float("inf"), "hot", None, -300.0]:
+        with pytest.raises(MeasurementError):
+            measure.noise_figure_db(4e-9, 100.0, temp_c=temp_c)
 
 
 def test_psrr_hand_values():

@@ -1,0 +1,5 @@
+* ======================================================================
+* .spiceinit   ngspice start-up for the block testbenches
+* ======================================================================
+set ngbehavior=hsa
+set num_threads=1
