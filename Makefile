@@ -8,6 +8,8 @@ JOBS      ?= 8
 CORNER    ?= tt
 CONFIG    := signoff/ikat_qtank.toml
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_GDS  := build/layout/qtank_core.gds
 
 CELLS     := qtank_gm qtank_core qtank_dac qtank_buffer qtank_peak qtank_strongarm qtank_bias
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
@@ -37,22 +39,22 @@ build/cosim/qtank_seq_cosim.so: rtl/qtank_seq.sv verif/qtank_seq_cosim.sv verif/
 	bash verif/build_cosim_verilator.sh $(BACKOFF) $@
 
 # ---------------------------------------------------------------- benches
-typ: netlists cosim
+typ: netlists cosim $(CORE_GDS)
 	$(SIGNOFF) sim $(CONFIG) response --corner tt
 	$(SIGNOFF) sim $(CONFIG) system --corner tt
 
-corners: netlists cosim
+corners: netlists cosim $(CORE_GDS)
 	for bench in response noise compression supply current stability system core; do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench || exit 1; done
 
 # Crossing corners, outside CI; benches/crossings.toml adds them to the locked ones.
 CROSSINGS := ff_hot_low,ff_passives_high,ss_passives_low
 
-crossings: netlists cosim
+crossings: netlists cosim $(CORE_GDS)
 	for bench in response core noise current stability system; do \
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 --out build/crossings/$$bench || exit 1; done
 
-tmsearch: netlists cosim
+tmsearch: netlists cosim $(CORE_GDS)
 	$(SIGNOFF) sim $(CONFIG) system --corner $(CORNER)
 
 # The block testbenches run from their own folder, where their .spiceinit is.
@@ -62,11 +64,19 @@ blocks: netlists
 model:
 	@echo "make model: the Verilog-A model is not built yet (signoff/pending)" >&2; exit 1
 
-layout:
-	@echo "make layout: the core layout is not drawn yet (signoff/pending)" >&2; exit 1
+# ---------------------------------------------------------------- layout
+$(CORE_GDS): layout/qtank_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/qtank_core.tcl
+	@test -s $@ || { echo "Magic wrote no $@" >&2; exit 1; }
+
+# signoff checks and extracts the core, KLayout renders the datasheet picture
+layout: $(CORE_GDS) build/xschem/qtank_core.spice
+	$(SIGNOFF) run signoff/qtank_core.toml --only drc,lvs
+	$(SIGNOFF) extract signoff/qtank_core.toml qtank_core
+	$(PYTHON_EXE) layout/plot_core.py $(CORE_GDS) doc/core_layout.png
 
 # The datasheet plots are generated files, committed with this rule.
-plots: netlists
+plots: netlists $(CORE_GDS)
 	$(SIGNOFF) sim $(CONFIG) response --out build/plots
 	$(SIGNOFF) sim $(CONFIG) core --out build/plots/core
 	mkdir -p build/plots/spec && cp -r build/plots/core/spec/core build/plots/spec/
@@ -81,7 +91,7 @@ sequencer:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists cosim
+signoff: netlists cosim $(CORE_GDS)
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || exit 1; done
 
 pending:

@@ -7,9 +7,24 @@
 + TUNE4 TUNE3 TUNE2 TUNE1 TUNE0 QCODE5 QCODE4 QCODE3 QCODE2 QCODE1 QCODE0
 + TEST KICK HOLD_RST CMP_CLK FLAG
 
-* tank
-XCOIL   TP TN VDD qtank_coil
+* tank, with the coil outside the core on its leads
+XCOIL   TPL TNL VDD qtank_coil
 XCORE   TP TN QBIAS TUNE4 TUNE3 TUNE2 TUNE1 TUNE0 VDD VSS qtank_core
+
+* estimated routing until the top level is drawn
+* leads to the coil: met5, 100 um by 10 um a side, 10 squares of 29 mohm
+* at 85 C, 15 fF each (6.32 aF/um2 and 38.85 aF/um in the kit's tech file)
+RLP     TP  TPL  0.35
+RLN     TN  TNL  0.35
+CLP     TPL VSS  15f
+CLN     TNL VSS  15f
+* tank nodes to the gm stage, buffer and detector: three met4 runs of
+* about 80 um by 2 um a side
+CTP     TP  VSS  25f
+CTN     TN  VSS  25f
+* outputs to the pads: met4, about 200 um by 5 um a side
+COP     OUTP VSS 25f
+CON     OUTN VSS 25f
 
 * signal path
 XGM     INP INN TP TN NBIAS VDD VSS qtank_gm

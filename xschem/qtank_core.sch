@@ -15,70 +15,66 @@ C {ipin.sym} -400 10 0 0 {name=p8 lab=TUNE0}
 C {iopin.sym} -400 40 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -400 70 0 0 {name=p10 lab=VSS}
 T {qtank_core.sch  negative-resistance cell and tuning bank} -400 -290 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1A L=0.15 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.00362 nrs=0.00362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1A L=0.2 W=120 nf=12 mult=1 ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0.00242 nrs=0.00242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=S1}
 T {follower half, isolated p-well, body on source} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=M1B L=0.15 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.00362 nrs=0.00362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=M1B L=0.2 W=120 nf=12 mult=1 ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0.00242 nrs=0.00242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 340 0 0 0 {name=l6 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 380 30 0 1 {name=l7 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 380 0 0 1 {name=l8 sig_type=std_logic lab=S1}
 T {second half for the common centroid} 300 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M2A L=0.15 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.00362 nrs=0.00362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M2A L=0.2 W=120 nf=12 mult=1 ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0.00242 nrs=0.00242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 700 0 0 0 {name=l10 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 740 30 0 1 {name=l11 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 740 0 0 1 {name=l12 sig_type=std_logic lab=S2}
-T {overdrive near 0.3 V at back-off keeps |G| flat with swing} 660 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=M2B L=0.15 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.00362 nrs=0.00362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {L = 0.2 cuts gds, which C1/Cs reflects twice into the tank} 660 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=M2B L=0.2 W=120 nf=12 mult=1 ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0.00242 nrs=0.00242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1060 0 0 0 {name=l14 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 1100 30 0 1 {name=l15 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 1100 0 0 1 {name=l16 sig_type=std_logic lab=S2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 0 0 0 {name=CW1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1440 -30 0 1 {name=l17 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 1440 30 0 1 {name=l18 sig_type=std_logic lab=VDD}
-T {p-well to deep n-well junction, 0.25 pF estimate} 1380 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=CW2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 230 0 1 {name=l19 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 0 290 0 1 {name=l20 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 260 0 0 {name=C1A model=cap_mim_m3_1 W=35 L=35 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 260 0 0 {name=C1A model=cap_mim_m3_1 W=24.7 L=24.7 MF=6 spiceprefix=X}
 C {lab_pin.sym} 360 230 0 1 {name=l21 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 360 290 0 1 {name=l22 sig_type=std_logic lab=S1}
-T {C1 = 4.9 pF, C1 = 2 C3 maximises |G|} 300 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 260 0 0 {name=C1B model=cap_mim_m3_1 W=35 L=35 MF=2 spiceprefix=X}
+T {C1 = 7.3 pF, a third of the tank swing across gate and source} 300 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 260 0 0 {name=C1B model=cap_mim_m3_1 W=24.7 L=24.7 MF=6 spiceprefix=X}
 C {lab_pin.sym} 720 230 0 1 {name=l23 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 720 290 0 1 {name=l24 sig_type=std_logic lab=S2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 260 0 0 {name=C3 model=cap_mim_m3_1 W=24.5 L=24.5 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 260 0 0 {name=C3A model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1080 230 0 1 {name=l25 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 1080 290 0 1 {name=l26 sig_type=std_logic lab=S2}
-T {C3 = 2.4 pF, C1 = 2 C3 maximises |G|} 1020 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 260 0 0 {name=MC1 L=0.15 W=160 nf=16 mult=1 ad=23.2 as=26.1 pd=164.64 ps=185.22 nrd=0.00181 nrs=0.00181 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {C3 = 1.6 pF in two halves, one plate each way, so S1 and S2 see the same bottom plate} 1020 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 -260 0 0 {name=C3B model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1080 -290 0 1 {name=l183 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 1080 -230 0 1 {name=l184 sig_type=std_logic lab=S1}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 260 0 0 {name=MC1 L=0.15 W=80 nf=8 mult=2 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.00362 nrs=0.00362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 230 0 1 {name=l27 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 1420 260 0 0 {name=l28 sig_type=std_logic lab=NCAS}
 C {lab_pin.sym} 1460 290 0 1 {name=l29 sig_type=std_logic lab=K1}
 C {lab_pin.sym} 1460 260 0 1 {name=l30 sig_type=std_logic lab=VSS}
 T {sink cascode, wide for headroom at ss cold} 1380 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MC2 L=0.15 W=160 nf=16 mult=1 ad=23.2 as=26.1 pd=164.64 ps=185.22 nrd=0.00181 nrs=0.00181 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MC2 L=0.15 W=80 nf=8 mult=2 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.00362 nrs=0.00362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l31 sig_type=std_logic lab=S2}
 C {lab_pin.sym} -20 520 0 0 {name=l32 sig_type=std_logic lab=NCAS}
 C {lab_pin.sym} 20 550 0 1 {name=l33 sig_type=std_logic lab=K2}
 C {lab_pin.sym} 20 520 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 360 520 0 0 {name=MS1 L=0.5 W=800 nf=80 mult=1 ad=116.0 as=118.9 pd=823.2 ps=843.78 nrd=0.00036 nrs=0.00036 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 520 0 0 {name=MS1 L=0.5 W=400 nf=40 mult=2 ad=58.0 as=60.9 pd=411.6 ps=432.18 nrd=0.000725 nrs=0.000725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 490 0 1 {name=l35 sig_type=std_logic lab=K1}
 C {lab_pin.sym} 340 520 0 0 {name=l36 sig_type=std_logic lab=QBIAS}
 C {lab_pin.sym} 380 550 0 1 {name=l37 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 520 0 1 {name=l38 sig_type=std_logic lab=VSS}
-T {20 x the DAC current per side puts onsets mid-window} 300 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 520 0 0 {name=MS2 L=0.5 W=800 nf=80 mult=1 ad=116.0 as=118.9 pd=823.2 ps=843.78 nrd=0.00036 nrs=0.00036 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {25 x the DAC current per side puts onsets mid-window} 300 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 520 0 0 {name=MS2 L=0.5 W=400 nf=40 mult=2 ad=58.0 as=60.9 pd=411.6 ps=432.18 nrd=0.000725 nrs=0.000725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 490 0 1 {name=l39 sig_type=std_logic lab=K2}
 C {lab_pin.sym} 700 520 0 0 {name=l40 sig_type=std_logic lab=QBIAS}
 C {lab_pin.sym} 740 550 0 1 {name=l41 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 520 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 520 0 0 {name=MD L=0.5 W=40 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 520 0 0 {name=MD L=0.5 W=32 nf=2 mult=1 ad=4.64 as=9.28 pd=32.58 ps=65.16 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 490 0 1 {name=l43 sig_type=std_logic lab=QBIAS}
 C {lab_pin.sym} 1060 520 0 0 {name=l44 sig_type=std_logic lab=QBIAS}
 C {lab_pin.sym} 1100 550 0 1 {name=l45 sig_type=std_logic lab=VSS}
@@ -106,7 +102,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 780 0 0 {name=CNC model=cap_mim_m3_1 W=15
 C {lab_pin.sym} 1080 750 0 1 {name=l59 sig_type=std_logic lab=NCAS}
 C {lab_pin.sym} 1080 810 0 1 {name=l60 sig_type=std_logic lab=VSS}
 T {filters the divider} 1020 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 780 0 0 {name=CF model=cap_mim_m3_1 W=14.4 L=14.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 780 0 0 {name=CF model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1440 750 0 1 {name=l61 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 1440 810 0 1 {name=l62 sig_type=std_logic lab=TN}
 T {fixed MIM, one plate, centres the bank} 1380 830 0 0 0.2 0.2 {}

@@ -27,6 +27,7 @@ QCODE_BITS    = 6
 TUNE_BITS     = 5
 MID_QCODE     = 16
 DRIVER_OHM    = 200           # output resistance of the logic that drives the pins
+WELL_FARAD    = 64e-15        # p-well junction a follower source, beyond the extracted area term
 SWEEP         = (1.50e9, 2.60e9, 221)
 
 # sequencer rule, read from the RTL so that benches and logic share it
@@ -47,6 +48,24 @@ WINDOW_HIGH = _rtl_parameter("WINDOW_HIGH")
 
 class BenchError(RuntimeError):
     pass
+
+
+CELLS = ("qtank_gm", "qtank_core", "qtank_dac", "qtank_buffer", "qtank_peak", "qtank_strongarm", "qtank_bias")
+
+
+def schematic_includes(netlist):
+    """Include lines for the cells that a configuration leaves out of its
+    netlist, taken from their schematics."""
+    defined = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.M | re.I)}
+    lines = []
+    for cell in CELLS:
+        if cell in defined:
+            continue
+        path = ROOT / "build" / "xschem" / f"{cell}.spice"
+        if not path.is_file():
+            raise BenchError(f"{path} is missing; run make netlists")
+        lines.append(f".include {path}\n")
+    return "".join(lines)
 
 
 def backoff_code(onset):
@@ -123,7 +142,7 @@ def deck(corner, title, supply_ac=0.0, single_source=False, extra="", qcode=0, t
     return f"""* ikat_qtank {title}
 .include {corner.header}
 .include {corner.netlist}
-.include {ROOT}/spice/ikat_qtank.spice
+{schematic_includes(corner.netlist)}.include {ROOT}/spice/ikat_qtank.spice
 
 * supply with 20 mV of 100 MHz ripple, bench reference
 VSUP vdd 0 dc {vdd} ac {supply_ac} sin({vdd} {RIPPLE_V} {RIPPLE_HZ})
@@ -141,6 +160,11 @@ RLD  outp outn {LOAD_OHM}
 ITANK xdut.tp xdut.tn dc 0 ac 0
 
 XDUT vdd 0 inp inn outp outn iref t4 t3 t2 t1 t0 q5 q4 q3 q2 q1 q0 test kick hrst cclk flag ikat_qtank
+
+* The kit's extraction takes the followers' p-well to deep n-well as an area
+* term only (120 aF/um2), so the rest of the junction at 0.9 V is added here.
+CWELL1 xdut.xcore.s1 vdd {WELL_FARAD}
+CWELL2 xdut.xcore.s2 vdd {WELL_FARAD}
 {extra}
 .end
 """
@@ -231,11 +255,19 @@ class Tank:
 
     # searches
 
+    def peak(self, qcode, tune):
+        """Frequency where the tank impedance peaks. With the cell's
+        conductance falling steeply with frequency, this lies several MHz
+        above the zero-susceptance frequency, so the tank is tuned by it."""
+        self.set_codes(qcode, tune)
+        freq, y = self.admittance()
+        try:
+            return measure.peak(freq, 1.0 / y)
+        except measure.MeasurementError as error:
+            raise BenchError(f"no impedance peak at qcode {qcode}, tune {tune}: {error}") from error
+
     def tune_for(self, qcode):
-        def offset(tune):
-            frequency, _ = self.resonance(qcode, tune)
-            return frequency - F_PASS
-        code, _ = search.nearest_zero(offset, 0, 2 ** TUNE_BITS - 1)
+        code, _ = search.nearest_zero(lambda tune: self.peak(qcode, tune) - F_PASS, 0, 2 ** TUNE_BITS - 1)
         return code
 
     def onset(self, tune):

@@ -10,15 +10,15 @@ from qtank import bench
 
 
 def test_backoff_follows_the_rtl_parameter():
-    assert bench.BACKOFF == 15
-    assert bench.backoff_code(36) == 36 - (36 * 15) // 32 == 20
-    assert bench.backoff_code(23) == 23 - 10
-    assert bench.backoff_code(40) == 40 - 18
+    assert bench.BACKOFF == 17
+    assert bench.backoff_code(36) == 36 - (36 * 17) // 32 == 17
+    assert bench.backoff_code(23) == 23 - 12
+    assert bench.backoff_code(40) == 40 - 21
 
 
 def test_backoff_rounds_the_step_down():
-    # 37 * 15 / 32 = 17.3, so the step is 17, never 18
-    assert bench.backoff_code(37) == 20
+    # 37 * 17 / 32 = 19.7, so the step is 19, never 20
+    assert bench.backoff_code(37) == 18
 
 
 @pytest.mark.parametrize("onset, expected", [(11, True), (12, False), (56, False), (57, True), (0, True), (64, True)])
@@ -32,8 +32,14 @@ def test_bits_are_msb_first():
     assert bench.bits(1, 5) == [0, 0, 0, 0, 1]
 
 
+def netlist_of(tmp_path, cells=bench.CELLS):
+    path = tmp_path / "n"
+    path.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in cells))
+    return path
+
+
 def test_deck_sets_each_pin_level(tmp_path):
-    corner = bench.Corner("tt", 1.8, 27, tmp_path / "h", tmp_path / "n", tmp_path)
+    corner = bench.Corner("tt", 1.8, 27, tmp_path / "h", netlist_of(tmp_path), tmp_path)
     text = bench.deck(corner, "test", qcode=33, tune=2)
     assert "VQ5 lq5 0 dc 1.8" in text and "VQ0 lq0 0 dc 1.8" in text
     assert "VQ1 lq1 0 dc 0.0" in text
@@ -53,3 +59,19 @@ def test_corner_needs_signoff_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(bench.BenchError, match="not run by signoff"):
         bench.Corner.from_environment()
+
+
+def test_cells_left_out_come_from_their_schematics(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    (tmp_path / "build" / "xschem").mkdir(parents=True)
+    (tmp_path / "build" / "xschem" / "qtank_gm.spice").write_text("")
+    netlist = netlist_of(tmp_path, [cell for cell in bench.CELLS if cell != "qtank_gm"])
+    assert bench.schematic_includes(netlist) == f".include {tmp_path}/build/xschem/qtank_gm.spice\n"
+    assert bench.schematic_includes(netlist_of(tmp_path)) == ""
+
+
+def test_a_cell_with_no_netlist_anywhere_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    netlist = netlist_of(tmp_path, ["QTANK_CORE"])
+    with pytest.raises(bench.BenchError, match="qtank_gm"):
+        bench.schematic_includes(netlist)
