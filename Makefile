@@ -10,6 +10,7 @@ CONFIG    := signoff/ikat_qtank.toml
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_GDS  := build/layout/qtank_core.gds
+CORE_PEX  := build/layout/qtank_core.merged.spice
 
 CELLS     := qtank_gm qtank_core qtank_dac qtank_buffer qtank_peak qtank_strongarm qtank_bias
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
@@ -39,22 +40,22 @@ build/cosim/qtank_seq_cosim.so: rtl/qtank_seq.sv verif/qtank_seq_cosim.sv verif/
 	bash verif/build_cosim_verilator.sh $(BACKOFF) $@
 
 # ---------------------------------------------------------------- benches
-typ: netlists cosim $(CORE_GDS)
+typ: netlists cosim $(CORE_PEX)
 	$(SIGNOFF) sim $(CONFIG) response --corner tt
 	$(SIGNOFF) sim $(CONFIG) system --corner tt
 
-corners: netlists cosim $(CORE_GDS)
+corners: netlists cosim $(CORE_PEX)
 	for bench in response noise compression supply current stability system core; do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench || exit 1; done
 
 # Crossing corners, outside CI; benches/crossings.toml adds them to the locked ones.
 CROSSINGS := ff_hot_low,ff_passives_high,ss_passives_low
 
-crossings: netlists cosim $(CORE_GDS)
+crossings: netlists cosim $(CORE_PEX)
 	for bench in response core noise current stability system; do \
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 --out build/crossings/$$bench || exit 1; done
 
-tmsearch: netlists cosim $(CORE_GDS)
+tmsearch: netlists cosim $(CORE_PEX)
 	$(SIGNOFF) sim $(CONFIG) system --corner $(CORNER)
 
 # The block testbenches run from their own folder, where their .spiceinit is.
@@ -69,14 +70,19 @@ $(CORE_GDS): layout/qtank_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/qtank_core.tcl
 	@test -s $@ || { echo "Magic wrote no $@" >&2; exit 1; }
 
-# signoff checks and extracts the core, KLayout renders the datasheet picture
-layout: $(CORE_GDS) build/xschem/qtank_core.spice
-	$(SIGNOFF) run signoff/qtank_core.toml --only drc,lvs
+# The whole-resonator benches simulate signoff's extraction with its fingers
+# merged, which gives the same figures at a fraction of the transient time.
+$(CORE_PEX): $(CORE_GDS) build/xschem/qtank_core.spice layout/merge_fingers.py
 	$(SIGNOFF) extract signoff/qtank_core.toml qtank_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/qtank_core.spice $@
+
+# signoff checks the core, KLayout renders the datasheet picture
+layout: $(CORE_PEX)
+	$(SIGNOFF) run signoff/qtank_core.toml --only drc,lvs
 	$(PYTHON_EXE) layout/plot_core.py $(CORE_GDS) doc/core_layout.png
 
 # The datasheet plots are generated files, committed with this rule.
-plots: netlists $(CORE_GDS)
+plots: netlists $(CORE_PEX)
 	$(SIGNOFF) sim $(CONFIG) response --out build/plots
 	$(SIGNOFF) sim $(CONFIG) core --out build/plots/core
 	mkdir -p build/plots/spec && cp -r build/plots/core/spec/core build/plots/spec/
@@ -91,7 +97,7 @@ sequencer:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists cosim $(CORE_GDS)
+signoff: netlists cosim $(CORE_PEX)
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || exit 1; done
 
 pending:
