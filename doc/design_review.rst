@@ -162,3 +162,95 @@ they stand for the design.
        (``make crossings``), 5 codes inside. Every bench fails when onset-1,
        onset or onset+1 would set ERROR.
      - every bench that searches
+
+3. Review of the first cut
+==========================
+
+The first cut met every binding row on the schematic except output compression.
+Its review re-ran parts of the circuit with independent decks and read the
+revised compression budget and the plan for the drawn core by hand arithmetic.
+Figures below come from the CI run named in the README unless a row names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R12
+     - The cell's gm compresses at the tank swing that -6 dBm needs (1 dB
+       point at 225 mV of tank swing at tt, -10.6 dBm).
+     - high
+     - C1 7.3 pF against C3 1.6 pF, so 0.32 of the tank swing reaches the
+       follower's gate and source (0.49 before), followers of 240 um a side at
+       L = 0.2 um, buffer followers of 300 um a side (loss 3.2 dB at tt, 4.6
+       before) and a back-off of 17/32. The row is still missed at ff and
+       ss_cold, by about 1 dB on the tank-limited estimate. Three recorded
+       attempts and the analysis are in the design failures note, section 9,
+       and the row stays in ``signoff/pending``.
+     - ``largesignal`` and ``compression`` benches at every corner
+   * - R13
+     - The noise figure took the source at the simulation temperature, about
+       0.7 dB low at 85 C.
+     - medium
+     - ``noise_figure_db`` takes the source at 290 K,
+       F = 1 + (v_in^2 - 4kTR)/(4k 290 R).
+     - ``noise`` bench; unit tests with known answers at 85 C and -40 C
+       (``tests/python/test_measure.py``)
+   * - R14
+     - No routing capacitance was simulated on TP, TN, OUTP and OUTN.
+     - medium
+     - The top level carries 25 fF on TP and TN to the gm stage, buffer and
+       detector, 15 fF on each coil lead and 25 fF on each output, each with its
+       basis. The core's own nets come from its extraction.
+     - ``response`` and ``core`` benches at every corner and crossing
+   * - R15
+     - A plain deck run by hand misses the kit's HSPICE mode.
+     - medium
+     - ``benches/blocks/.spiceinit`` sets ``ngbehavior=hsa``, and ``make
+       blocks`` runs the block testbenches from that folder and fails when the
+       log does not show the mode.
+     - ``make blocks``
+   * - R16
+     - Lead resistance to the coil was in no estimate, and the hot crossing's
+       onset would pass code 56.
+     - high
+     - 0.35 ohm a side in the top level (met5 at its 85 C sheet value). The
+       sink mirror of 25 puts the onsets at codes 23 to 50 over corners and
+       crossings, at least five codes inside the window with one LSB of search
+       error.
+     - ``core`` and ``response`` benches at the corners and crossings;
+       ``system`` bench at ff with high passives
+   * - R17
+     - The budget stated the cell's overdrive as current over gm.
+     - medium
+     - The budget uses c (gm/I)^2 a^2 with c fitted at each corner (0.08 to
+       0.09 extracted).
+     - ``largesignal`` bench (``cell_c``, ``gm_over_i``)
+   * - R18
+     - The same 5 mA of supply room was offered twice.
+     - medium
+     - No current was added to the cell or the buffer. The buffer's loss was
+       cut by width at the same current, and the cell's gate-source fraction by
+       its capacitors.
+     - ``current`` bench at tt
+   * - R19
+     - The back-off Q lever gives almost nothing at the worst corner.
+     - medium
+     - The back-off moved only from 15/32 to 17/32, which keeps Q between 17.6
+       and 24 and the rejection above 9 dB.
+     - ``response`` and ``compression`` benches at ff and ss_cold
+   * - R20
+     - Magic extracts the isolated p-well as an area term only.
+     - medium
+     - Extraction gives 28 fF a source against 92 fF for the kit junction at
+       0.9 V. The missing 64 fF is added from each source to VDD in every
+       whole-resonator deck (``WELL_FARAD`` in ``python/qtank/bench.py``). The
+       fixed MIM was cut to 11 um so that every corner and crossing tunes at
+       codes 6 to 26.
+     - ``response`` and ``stability`` benches on the extracted core at every
+       corner; ``make crossings``

@@ -7,8 +7,8 @@ ikat-qtank design failures
 ==========================
 
 Each note gives what failed, its cause and the fix. Figures name the run that
-gave them. All are schematic figures, and runs at one corner are tt unless
-named.
+gave them and say whether the core was the schematic or its extraction. Runs at
+one corner are tt unless named.
 
 1. Cell conductance too low with ideal sinks removed
 ====================================================
@@ -30,7 +30,11 @@ stopped at their first steps with "timestep too small". The cause was traced to
 the diodes alone: removing them cleared both. The well capacitance (about
 0.25 pF per core source and 0.1 pF per buffer output) is now carried as a kit
 MIM capacitor to VDD, an estimate in the same sense as a wire load, until the
-core is drawn and extracted.
+core is drawn and extracted. The drawn core now carries the core's part. Magic
+extracts the p-well over deep n-well as an area term of 120 aF/um2 (28 fF a
+source), against 92 fF for the kit junction at 0.9 V, so every whole-resonator
+bench adds the missing 64 fF from each source to VDD in its deck. The buffer
+keeps its MIM estimate.
 
 3. Code 0 leaves the cell without a bias
 ========================================
@@ -109,3 +113,114 @@ swing. The replica carries 10 fingers against the detector's 8 instead, which
 puts REF 7 to 10 mV above the quiet SIG and the trip point at 36 to 49 mV of tank
 amplitude per side over the corners (block testbench of qtank_peak). The kick
 rings the tank by 9 to 12 mV per side, below that.
+
+9. Output compression after the first cut
+=========================================
+
+The largesignal bench splits the compression into its causes. The first cut
+put 0.49 of each tank node's swing across the follower's gate and source, and
+its conductance rose 12.2 % at 156 mV of tank swing at ff and 190 mV at ss_cold
+(buffer loss 3.6 and 4.5 dB), which is -12.7 and -11.9 dBm at the output.
+
+A core-and-coil deck with an ideal 3.5 kOhm load, tuned to 1950 MHz and backed
+off to 15/32 of the onset current, was used to rank sizings by the tank swing
+of the 1 dB point at ff. Narrowing the gate-source fraction is the strongest
+lever, but the source node's own conductance (follower gds, sinks, bleed) is
+reflected into the tank multiplied by C1/Cs, so a small fraction leaves no
+onset at 85 C. Longer channels cut gds, and narrower followers lower gm/I at
+-40 C only at the price of the hot corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing (core-and-coil deck)
+     - Tank swing at 1 dB, ff
+     - Hot corners
+   * - first cut, fraction 0.49, 160 um a side, L 0.15
+     - 167 mV
+     - onset at every corner
+   * - fraction 0.25, L 0.15
+     - 367 mV
+     - no onset at tt or ss
+   * - fraction 0.33, 240 um a side, L 0.25
+     - 257 mV
+     - onsets within a ratio of 1.7
+   * - fraction 0.33, 120 to 180 um a side, L 0.25
+     - 288 to 403 mV
+     - ss onset 2.5 times ff, back-off Q 40 to 55
+   * - fraction 0.2, 200 um a side, L 0.3
+     - 663 mV
+     - 10 mA a side at the ff onset
+
+Three sizings were then run in the whole resonator (``largesignal`` bench, the
+1 dB tank swing referred to the output through the buffer's loss, schematic
+core unless named):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Sizing
+     - tt
+     - ff
+     - ss_cold
+   * - 5
+     - C1 7.3 pF, C3 1.6 pF, 240 um a side at L 0.25, buffer widened to
+       300 um a side (loss 3.2 dB at tt), back-off 15/32
+     - -5.4 dBm
+     - -6.8 dBm
+     - -7.1 dBm
+   * - 6
+     - C1 8.5 pF, 200 um a side at L 0.2, back-off 17/32
+     - no onset at ss (peak ratio 0.99, ``core`` bench)
+     -
+     -
+   * - 7
+     - C1 7.3 pF, C3 1.6 pF, 240 um a side at L 0.2, back-off 17/32
+     - -5.6 dBm (extracted -5.9)
+     - -6.4 dBm (extracted -7.0)
+     - -7.3 dBm (extracted -7.2)
+
+Attempt 7 is the present design. Its cell conductance rises as
+c (gm/I)^2 a^2 with c = 0.08 to 0.09, and at -40 C the follower runs at a gm/I
+of 18 to 20 per volt, so the gate-source swing at the 1 dB point is only 44 mV.
+Meeting -6 dBm at ff and ss_cold needs about 15 % more tank swing, so about a
+quarter less rise. Lower gm/I at -40 C needs a narrower follower, and a smaller
+gate-source fraction needs a lower source conductance, and either removes the
+onset at 85 C with low passives, where the peak conductance is already only
+1.07 times the tank loss (``core`` bench at ss_passives_low, extracted). The
+remaining lever is a lower back-off Q, which gains 0.4 to 1.1 dB at ff and
+costs rejection, while ff already runs at Q 17.6 to 19.5 (``response`` bench,
+extracted). The row stays open in ``signoff/pending`` with its figures from the
+CI run.
+
+10. Tuning by zero susceptance misses the gain peak
+===================================================
+
+With the larger C1 the cell's conductance falls steeply with frequency, so the
+tank impedance peaks above its zero-susceptance frequency. At tt the peak lay
+7.3 MHz above it (1960.0 against 1952.7 MHz at DAC code 16), and the response
+bench's worst peak offset reached 10.7 MHz against 10 MHz. The benches now pick
+the tuning code whose impedance peak lies nearest 1950 MHz (``Tank.peak``). The
+onset keeps its definition at the zero-susceptance frequency. The worst peak
+offset is then 0.6 to 4.7 MHz at the corners (``response`` bench, extracted).
+
+11. Extracted core slow in transients
+=====================================
+
+``signoff extract`` writes one device a finger (439 devices against 54 in the
+schematic), and the ``compression`` bench at ff did not finish within its
+20 minutes. Magic's own merging writes summed junction areas next to M = k,
+which SPICE multiplies again, and left the tt tank 45 MHz low at tuning code
+0. The core is now simulated from signoff's extraction with identical fingers merged by
+``layout/merge_fingers.py`` (32 devices, m = k, mean junction terms), whose
+``core`` bench figures at tt equal those of the unmerged netlist to five
+digits.
+
+12. Extraction moves the tuning codes down
+==========================================
+
+Magic adds about 5 % to every MIM (8 % to a bank unit) and 0.58 pF of wiring to
+TP and TN, so the extracted tank needed codes 0 to 18 where the schematic
+needed 7 to 30 (``core`` bench, every corner). The fixed MIM was cut from
+14.4 um to 11 um a side, which puts the corners and crossings at codes 6 to 26.
