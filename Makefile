@@ -17,7 +17,7 @@ NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 BACKOFF   := $(shell sed -n 's/.*parameter int BACKOFF *= *\([0-9]*\).*/\1/p' rtl/qtank_seq.sv)
 COSIM     := build/cosim/qtank_seq.vvp build/cosim/qtank_seq_cosim.so
 
-.PHONY: all netlists cosim typ corners crossings tmsearch blocks model layout plots test unit sequencer flow signoff pending clean
+.PHONY: all netlists cosim typ corners crossings sequence tmsearch blocks model layout plots test unit sequencer flow signoff pending clean
 
 all: netlists cosim
 
@@ -52,8 +52,15 @@ corners: netlists cosim $(CORE_PEX)
 CROSSINGS := ff_hot_low,ff_passives_high,ss_passives_low
 
 crossings: netlists cosim $(CORE_PEX)
-	for bench in response core noise current stability system; do \
-	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 --out build/crossings/$$bench || exit 1; done
+	for bench in response core noise current stability compression system; do \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings/$$bench || exit 1; done
+	$(SIGNOFF) sim benches/crossings.toml supply --corner $(CROSSINGS) -j 8 --out build/crossings/supply
+
+# A code searched at one end of the temperature range, operated at the other,
+# outside CI; both chains run side by side.
+sequence: netlists cosim $(CORE_PEX)
+	bash benches/sequence.sh ss ss_cold & hot=$$!; bash benches/sequence.sh ss_cold ss & cold=$$!; \
+	    wait $$hot; first=$$?; wait $$cold; second=$$?; test $$first -eq 0 -a $$second -eq 0
 
 tmsearch: netlists cosim $(CORE_PEX)
 	$(SIGNOFF) sim $(CONFIG) system --corner $(CORNER)

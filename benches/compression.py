@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from qtank import bench, measure
 
-FIRST_AMPLITUDE = 0.004       # V peak differential at the source
-STEP_DB         = 2.0
+FIRST_AMPLITUDE = 0.008       # V peak differential at the source
+STEP_DB         = 3.0
 LAST_AMPLITUDE  = 1.2
 STOP_AFTER_DB   = 1.6         # compression at which the sweep may end
 SETTLE          = 22e-9       # about six tank time constants

@@ -224,3 +224,16 @@ Magic adds about 5 % to every MIM (8 % to a bank unit) and 0.58 pF of wiring to
 TP and TN, so the extracted tank needed codes 0 to 18 where the schematic
 needed 7 to 30 (``core`` bench, every corner). The fixed MIM was cut from
 14.4 um to 11 um a side, which puts the corners and crossings at codes 6 to 26.
+
+13. Common-mode conductance negative near 20 GHz
+================================================
+
+After the buffer followers were widened to 300 um a side, the stability bench
+gave -2.4 mS at ss and -4.8 mS at ss_cold at the top of its sweep (CI run of
+commit bc298b7), against +8.1 mS at ss_cold with the earlier buffer
+(``signoff sim`` of ``stability`` on the same core). A follower driving a
+capacitive load shows a negative input conductance that grows with frequency,
+and the wider devices moved it into the sweep. A 20 ohm kit poly resistor
+(``res_generic_po``, 5 um by 2 um) in series with each side's gates makes the
+input conductance positive again: the minimum is now 10.5 mS at ss_cold near
+11 GHz, and the gain at tt is unchanged within 0.1 dB.

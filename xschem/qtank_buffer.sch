@@ -14,24 +14,24 @@ C {iopin.sym} -400 -20 0 0 {name=p7 lab=VSS}
 T {qtank_buffer.sch  source-follower output buffer into 100 ohm} -400 -290 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1A L=0.15 W=150 nf=30 mult=1 ad=21.75 as=23.2 pd=158.7 ps=169.28 nrd=0.00193 nrs=0.00193 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=TP}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=OUTP}
 T {follower in isolated p-well, body on source, gm/I near 13 at tt for 3.2 dB of loss} -60 50 0 0 0.2 0.2 {}
 T {5 um fingers, 0.2 dB less loss than 10 um at tt and ss in the kit models} -60 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=M1B L=0.15 W=150 nf=30 mult=1 ad=21.75 as=23.2 pd=158.7 ps=169.28 nrd=0.00193 nrs=0.00193 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 1 {name=l5 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 340 0 0 0 {name=l6 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 340 0 0 0 {name=l6 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 380 30 0 1 {name=l7 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 380 0 0 1 {name=l8 sig_type=std_logic lab=OUTP}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M2A L=0.15 W=150 nf=30 mult=1 ad=21.75 as=23.2 pd=158.7 ps=169.28 nrd=0.00193 nrs=0.00193 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 1 {name=l9 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 700 0 0 0 {name=l10 sig_type=std_logic lab=TN}
+C {lab_pin.sym} 700 0 0 0 {name=l10 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 740 30 0 1 {name=l11 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 740 0 0 1 {name=l12 sig_type=std_logic lab=OUTN}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=M2B L=0.15 W=150 nf=30 mult=1 ad=21.75 as=23.2 pd=158.7 ps=169.28 nrd=0.00193 nrs=0.00193 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 1 {name=l13 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1060 0 0 0 {name=l14 sig_type=std_logic lab=TN}
+C {lab_pin.sym} 1060 0 0 0 {name=l14 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1100 30 0 1 {name=l15 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1100 0 0 1 {name=l16 sig_type=std_logic lab=OUTN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 0 0 0 {name=CW1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
@@ -87,3 +87,10 @@ C {lab_pin.sym} 1420 520 0 0 {name=l50 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=COC model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 750 0 1 {name=l51 sig_type=std_logic lab=OCM}
 C {lab_pin.sym} 0 810 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_generic_po.sym} 1800 0 0 0 {name=RGP W=5 L=2 model=res_generic_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 -30 0 1 {name=l53 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 1800 30 0 1 {name=l54 sig_type=std_logic lab=GP}
+T {20 ohm in each gate keeps the followers' input conductance positive up to 20 GHz} 1740 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 1800 260 0 0 {name=RGN W=5 L=2 model=res_generic_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 230 0 1 {name=l55 sig_type=std_logic lab=TN}
+C {lab_pin.sym} 1800 290 0 1 {name=l56 sig_type=std_logic lab=GN}

@@ -112,9 +112,9 @@ which runs the response and core benches at every corner on the schematic.
 ## 2. Set-up
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its shared
-library and XSPICE code models, xschem, Icarus Verilog 13, Yosys, the
-OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with NumPy and pytest, and
-`signoff`, the project's sign-off command. `signoff` decides: its last line is
+library and XSPICE code models, xschem, Magic, Netgen, KLayout, Icarus
+Verilog 13, Yosys, the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with
+NumPy and pytest, and `signoff`, the project's sign-off command. `signoff` decides: its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 check that failed is listed in `signoff/pending`.
 
@@ -122,9 +122,11 @@ check that failed is listed in `signoff/pending`.
     make test     # unit tests, sequencer bench, signoff on every configuration
 
 `make corners` runs every bench at every corner, and `make tmsearch CORNER=ss`
-runs the test-mode search at one corner and prints the onset code. `make model`
-and `make layout` stop with an error until the Verilog-A model and the core
-layout exist.
+runs the test-mode search at one corner and prints the onset code. `make layout`
+draws the core with Magic, checks DRC and LVS, extracts it and renders
+`doc/core_layout.png`. `make blocks` runs the block testbenches of the detector
+and comparator. `make model` stops with an error until the Verilog-A model
+exists.
 
 ## 3. Ports
 
@@ -136,8 +138,8 @@ The top level `ikat_qtank` (`spice/ikat_qtank.spice`) has the ports below.
 | INP, INN | input | signal from a 100 ohm differential source, AC-coupled inside |
 | OUTP, OUTN | output | into 100 ohm differential |
 | IREF | input | 50 uA bench reference current into the bias mirror |
-| TUNE4 to TUNE0 | input | switched-MIM bank code, 25 fF differential a step |
-| QCODE5 to QCODE0 | input | Q-enhancement DAC code, about 88 uA of cell current per side a step at tt |
+| TUNE4 to TUNE0 | input | switched-MIM bank code, about 27 fF differential a step extracted |
+| QCODE5 to QCODE0 | input | Q-enhancement DAC code, about 110 uA of cell current per side a step at tt |
 | TEST | input | test mode; the detector and comparator draw no current while it is low |
 | KICK | input | a rising edge rings the tank with a single pulse of about 0.25 ns |
 | HOLD_RST | input | resets the detector's hold capacitors |
@@ -151,7 +153,7 @@ reference clock: code 0, then a successive-approximation step for each bit
 from the MSB. Each trial quenches the tank at code 0, settles at the trial code,
 kicks the tank, waits 48 cycles and clocks the comparator. The onset is one
 above the highest quiet code, and the latched code is
-onset - floor(onset * 15 / 32). ERROR latches code 0 for a trip at code 0, no
+onset - floor(onset * 17 / 32). ERROR latches code 0 for a trip at code 0, no
 trip, an onset outside codes 12 to 56 or a zero back-off step. The onset moves
 with temperature, so the search must run at every power-up and after a
 temperature change.
@@ -161,12 +163,13 @@ temperature change.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, one block a schematic, netlisted into `build/xschem/` by the Makefile |
-| `spice/` | coil model and top level `ikat_qtank` |
+| `layout/` | Magic Tcl script of the drawn core, the finger merge of its extraction, the layout picture |
+| `spice/` | coil model and top level `ikat_qtank`, with its estimated routing |
 | `rtl/`, `verif/` | test sequencer, its Icarus testbenches and d_cosim build |
 | `flow/` | the stock OpenROAD flow for the sequencer, sky130hd |
 | `benches/` | whole-resonator benches, run by `signoff` as command benches |
 | `python/qtank/` | measurement and search code used by the benches, with tests in `tests/python/` |
-| `signoff/` | configuration, locked limits and the pending list |
+| `signoff/` | the two configurations (whole resonator, drawn core), locked limits and the pending list |
 | `doc/` | design review and design failures |
 
 The benches are Python command benches rather than plain decks, because each
