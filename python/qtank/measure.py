@@ -226,49 +226,21 @@ def compression_point(pin_dbm, pout_dbm, small_signal_points=3):
 # ----------------------------------------------------------------------------
 
 def tone_amplitude(t, v, freq, t_start, t_stop):
-    """Amplitude of a sinusoid of known frequency inside a time window.
-
-    Cosine, sine and offset are fitted by least squares, each sample
-    weighted by its share of the window (trapezoid rule), so that uneven
-    simulator steps do not bias the fit. For a 0.8 V tone at 1950 MHz
-    with 20 mV of 100 MHz ripple and an offset, over a 100 ns window of
-    random steps, the error is within 1e-6 of the amplitude for steps of
-    2 to 20 ps and within 2e-5 for steps of 2 to 100 ps.
+    """Amplitude of a sinusoid of known frequency inside a time window, the
+    magnitude of its phasor. For a 0.8 V tone at 1950 MHz with 20 mV of
+    100 MHz ripple and an offset, over a 100 ns window of random steps, the
+    error is within 1e-6 of the amplitude for steps of 2 to 20 ps and within
+    2e-5 for steps of 2 to 100 ps.
     """
-    time = _axis(t, "time", minimum=3)
-    wave = _samples(v, "waveform", time.size, complex_data=False)
-    freq = _scalar(freq, "tone frequency", positive=True)
-    t_start = _scalar(t_start, "window start")
-    t_stop = _scalar(t_stop, "window stop")
-    if t_stop <= t_start:
-        raise MeasurementError(f"window stop {t_stop:.6g} s is not after its start {t_start:.6g} s")
-    if t_start < time[0] or t_stop > time[-1]:
-        raise MeasurementError(
-            f"window {t_start:.6g} to {t_stop:.6g} s is outside the data "
-            f"{time[0]:.6g} to {time[-1]:.6g} s")
-    if (t_stop - t_start) * freq < 1.0:
-        raise MeasurementError("the window holds less than one period of the tone")
-
-    # window edges as samples, so that the weights cover it exactly
-    inside = (time > t_start) & (time < t_stop)
-    window = np.concatenate(([t_start], time[inside], [t_stop]))
-    values = np.interp(window, time, wave)
-    if window.size < 4.0 * (t_stop - t_start) * freq:
-        raise MeasurementError(
-            f"{window.size} samples in the window, fewer than 4 per period of the tone")
-
-    spans = np.diff(window)
-    weight = np.sqrt(0.5 * (np.concatenate((spans, [0.0])) + np.concatenate(([0.0], spans))))
-    phase = 2.0 * np.pi * freq * (window - t_start)
-    basis = np.column_stack((np.cos(phase), np.sin(phase), np.ones_like(phase)))
-    solution = np.linalg.lstsq(basis * weight[:, None], values * weight, rcond=None)[0]
-    return float(math.hypot(solution[0], solution[1]))
+    return abs(tone_phasor(t, v, freq, t_start, t_stop))
 
 
 def tone_phasor(t, v, freq, t_start, t_stop):
     """Complex amplitude P of a tone inside a time window, the tone being
     Re(P exp(j 2 pi f t)) with t counted from zero, so that phasors from
-    one run share their reference. Fitted as in tone_amplitude."""
+    one run share their reference. Cosine, sine and offset are fitted by
+    least squares, each sample weighted by its share of the window
+    (trapezoid rule), so that uneven simulator steps do not bias the fit."""
     time = _axis(t, "time", minimum=3)
     wave = _samples(v, "waveform", time.size, complex_data=False)
     freq = _scalar(freq, "tone frequency", positive=True)
