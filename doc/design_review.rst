@@ -30,9 +30,9 @@ names another run.
        loss, so no code reaches onset and ERROR latches code 0.
      - high
      - M1 and M2 sit in isolated p-wells with the body on the source. The cell
-       is sized from its full admittance, with C1 = 4.9 pF and C3 = 2.4 pF.
-       The core bench prints the peak conductance ratio, 1.62 at ff (1.30
-       at tt from ``make plots``).
+       is sized from its full admittance, with C1 = 7.3 pF and C3 = 1.6 pF
+       since the compression repair (R12). The core bench prints the peak
+       conductance ratio, 1.42 at ff and 1.18 at ss on the extracted core.
      - ``core`` bench at every corner (figures ``peak_ratio``,
        ``onset_code``)
    * - R2
@@ -92,16 +92,18 @@ names another run.
    * - R9
      - The DAC range rule contradicted the onset window.
      - high
-     - Larger cell capacitance, a sink mirror of 20 and a DAC LSB of 4.4 uA
-       put the onsets at codes 22 to 40 over the corners (``core`` bench).
+     - Larger cell capacitance, a sink mirror of 25 and a DAC LSB of 4.4 uA
+       put the onsets at codes 27 to 40 over the corners and 24 to 52 at the
+       crossings (``core`` and ``stability`` benches, extracted core).
      - ``core`` and ``response`` benches, ``onset_code`` and
        ``nonmonotonic_steps``
    * - R10
      - The tuning bank was off-centre and small MIM units spread more than
        11.5 %.
      - medium
-     - Bank units of 4.9 um (25 fF differential) and a fixed MIM of one plate,
-       sized so that the corners need tuning codes 6 to 29.
+     - Bank units of 4.9 um (27 fF differential extracted) and a fixed MIM of
+       one plate, 11 um a side on the drawn core, so that the corners and
+       crossings need tuning codes 6 to 26.
      - ``response`` bench ``tune_code`` at every corner
    * - R11
      - A schematic fault in the drawn core cannot fail once the core is
@@ -143,8 +145,8 @@ they stand for the design.
    * - S3
      - A 640 ns wait is too short for onsets near code 56.
      - medium
-     - The wait is 48 cycles (960 ns). The onsets lie at codes 22 to 40, so
-       one LSB above onset grows faster than at code 56.
+     - The wait is 48 cycles (960 ns). The onsets lie at codes 27 to 40 over
+       the corners, so one LSB above onset grows faster than at code 56.
      - ``sequencer`` bench (trial timing); ``system`` bench
    * - S4
      - An onset measured at 1950 MHz reads about 2 LSB high, because the tank
@@ -157,10 +159,10 @@ they stand for the design.
    * - S5
      - The ERROR window has no margin beyond the designed onset range.
      - medium
-     - Corner onsets lie at codes 22 to 40, at least 10 codes inside the
-       window. At the hot crossings with low passives they reach 49 to 51
-       (``make crossings``), 5 codes inside. Every bench fails when onset-1,
-       onset or onset+1 would set ERROR.
+     - Corner onsets lie at codes 27 to 40, at least 15 codes inside the
+       window. At ss, 85 C, with low passives the onset reaches 52 and one
+       mismatch sample 54 (``make crossings``), listed in ``signoff/pending``.
+       Every bench fails when onset-1, onset or onset+1 would set ERROR.
      - every bench that searches
 
 3. Review of the first cut
@@ -169,8 +171,8 @@ they stand for the design.
 The first cut met every binding row on the schematic except output compression.
 Its review re-ran parts of the circuit with independent decks and read the
 revised compression budget and the plan for the drawn core by hand arithmetic.
-Figures below come from the CI run named in the README unless a row names
-another run.
+Figures below come from the CI run of commit d54a06c, with the core
+extracted, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -188,10 +190,10 @@ another run.
      - C1 7.3 pF against C3 1.6 pF, so 0.32 of the tank swing reaches the
        follower's gate and source (0.49 before), followers of 240 um a side at
        L = 0.2 um, buffer followers of 300 um a side (loss 3.2 dB at tt, 4.6
-       before) and a back-off of 17/32. The row is still missed at ff and
-       ss_cold, by about 1 dB on the tank-limited estimate. Three recorded
-       attempts and the analysis are in the design failures note, section 9,
-       and the row stays in ``signoff/pending``.
+       before) and a back-off of 17/32. The compression point rose from
+       -10.7 to -12.8 dBm to -6.9 to -8.0 dBm, still short of -6 dBm. Three
+       recorded attempts and the analysis are in the design failures note,
+       section 9, and the row stays in ``signoff/pending``.
      - ``largesignal`` and ``compression`` benches at every corner
    * - R13
      - The noise figure took the source at the simulation temperature, about
@@ -220,9 +222,10 @@ another run.
        onset would pass code 56.
      - high
      - 0.35 ohm a side in the top level (met5 at its 85 C sheet value). The
-       sink mirror of 25 puts the onsets at codes 23 to 50 over corners and
-       crossings, at least five codes inside the window with one LSB of search
-       error.
+       sink mirror of 25 puts the onsets at codes 24 to 52 over corners and
+       crossings. At ss, 85 C, with low passives one LSB of search error
+       leaves three codes to the window top instead of four, which stays
+       listed in ``signoff/pending``.
      - ``core`` and ``response`` benches at the corners and crossings;
        ``system`` bench at ff with high passives
    * - R17
@@ -234,15 +237,16 @@ another run.
    * - R18
      - The same 5 mA of supply room was offered twice.
      - medium
-     - No current was added to the cell or the buffer. The buffer's loss was
-       cut by width at the same current, and the cell's gate-source fraction by
-       its capacitors.
+     - The buffer's loss was cut by width at the same current, and the cell's
+       gate-source fraction by its capacitors. The supply current at tt is
+       15.14 mA, against 14.97 mA in the first cut.
      - ``current`` bench at tt
    * - R19
      - The back-off Q lever gives almost nothing at the worst corner.
      - medium
-     - The back-off moved only from 15/32 to 17/32, which keeps Q between 17.6
-       and 24 and the rejection above 9 dB.
+     - The back-off moved only from 15/32 to 17/32, which keeps the loaded Q
+       between 19.1 and 21.5 over the corners (17.8 at ff with high passives)
+       and the rejection at least 10.1 dB.
      - ``response`` and ``compression`` benches at ff and ss_cold
    * - R20
      - Magic extracts the isolated p-well as an area term only.

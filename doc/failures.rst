@@ -190,9 +190,11 @@ gate-source fraction needs a lower source conductance, and either removes the
 onset at 85 C with low passives, where the peak conductance is already only
 1.07 times the tank loss (``core`` bench at ss_passives_low, extracted). The
 remaining lever is a lower back-off Q, which gains 0.4 to 1.1 dB at ff and
-costs rejection, while ff already runs at Q 17.6 to 19.5 (``response`` bench,
-extracted). The row stays open in ``signoff/pending`` with its figures from the
-CI run.
+costs rejection, while ff already runs at Q 19.1 to 21.1 (``response`` bench,
+extracted). The ``compression`` bench, which adds the gm stage and buffer at
+large signal and takes the worst back-off code, gives -7.30, -6.90, -7.99 and
+-7.97 dBm at tt, ss, ss_cold and ff in the CI run of commit d54a06c, and the
+row stays open in ``signoff/pending``.
 
 10. Tuning by zero susceptance misses the gain peak
 ===================================================

@@ -33,81 +33,133 @@ back-off sets normal operation.
 
 ## 1. Results
 
-Every figure below comes from one CI run, `make test` on a clean clone of
-commit b05cf58 (`signoff run signoff/ikat_qtank.toml -j 8`, verdict SIGNOFF
-OPEN), and from the schematic: no block is drawn yet, so nothing is extracted,
-and no figure comes from the model. Each is the worst over the corners tt
-(1.80 V, 27 C), ss (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff (1.89 V,
+Every figure in the first two tables comes from one CI run, `make test` on a
+clean clone of commit d54a06c (`signoff run` on `signoff/ikat_qtank.toml` and
+`signoff/qtank_core.toml`, verdicts SIGNOFF OPEN and SIGNOFF PASS).
+The core (negative-resistance cell and tuning bank) is drawn, and every
+whole-resonator bench simulates its extraction: signoff's C-only extraction
+with its parallel fingers merged (`layout/merge_fingers.py`), plus the part of
+the followers' p-well junction that the extraction leaves out. The other blocks
+are simulated from their schematics with estimated routing in the top level,
+and no figure comes from the model. Each figure is the worst over the corners
+tt (1.80 V, 27 C), ss (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff (1.89 V,
 -40 C), at the worst of the three back-off codes that onset-1, onset and
 onset+1 give, unless the row names fewer corners.
 
 | Row | Limit | Result | Where | View |
 |---|---|---|---|---|
-| Peak offset from 1950 MHz | at most 10 MHz | 1.09 MHz | ff | schematic |
-| Rejection at 2110 MHz | at least 8 dB | 11.02 dB | ff | schematic |
-| Gain at 1950 MHz, input pins to 100 ohm | at least 3 dB | 7.36 dB | ss | schematic |
-| Noise figure at 1950 MHz | at most 15 dB | 10.70 dB | ss | schematic |
-| Output 1 dB compression | at least -6 dBm | -12.80 dBm, **missed** (-10.70 at tt) | ff | schematic |
-| VDD to output at 100 MHz, 8 mismatch samples a corner | at least 30 dB | 66.1 dB | tt, sample 2 | schematic |
-| Searched onset against small-signal onset | at most 1 LSB | 1 LSB | tt, ss | schematic |
-| The same with 6 mismatch samples | at most 1 LSB | 1 LSB | tt | schematic |
-| Ring-down at the back-off code | at least 0 dB | 19.4 dB | ss | schematic |
-| Supply current, test mode off | at most 20 mA | 14.97 mA | tt only | schematic |
-| Whole circuit with sequencer, rejection | at least 8 dB | 12.54 dB at tt, 12.09 dB worst | ff | schematic |
-| Common-mode conductance at code 63 | at least 0 mS | 9.44 mS | ss_cold | schematic |
+| Peak offset from 1950 MHz | at most 10 MHz | 3.26 MHz | ff | extracted core |
+| Rejection at 2110 MHz | at least 8 dB | 10.12 dB | tt | extracted core |
+| Gain at 1950 MHz, input pins to 100 ohm | at least 3 dB | 7.21 dB | ss | extracted core |
+| Noise figure at 1950 MHz (source at 290 K) | at most 15 dB | 13.80 dB | ss | extracted core |
+| Output 1 dB compression | at least -6 dBm | -7.99 dBm, **missed** (-6.90 to -7.99 over the corners) | ss_cold | extracted core |
+| VDD to output at 100 MHz, 8 mismatch samples a corner | at least 30 dB | 83.6 dB | ss, sample 3 | extracted core |
+| Searched onset against small-signal onset | at most 1 LSB | 1 LSB | ss, ss_cold | extracted core |
+| The same with 6 mismatch samples | at most 1 LSB | 1 LSB | tt | extracted core |
+| Ring-down at the back-off code | at least 0 dB | 24.4 dB | ss | extracted core |
+| Supply current, test mode off | at most 20 mA | 15.14 mA | tt only | extracted core |
+| Whole circuit with sequencer, rejection | at least 8 dB | 10.45 dB at tt, 10.44 dB worst | ff | extracted core |
+| Common-mode conductance at code 63 | at least 0 mS | 10.47 mS | ss_cold | extracted core |
+| Drawn core: peak offset, DRC, LVS (`signoff/qtank_core.toml`) | at most 10 MHz, 0, match | met, 0, match | every corner | extracted core |
 | Model gain against transistors | at most 1 dB | not built | | |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL |
-| Sequencer flow: violations, setup and hold slack slow, fast | 0, 0 ns | 0; 4.51, 0.98; 12.41, 0.19 ns | ss 1.60 V 100 C, ff 1.95 V -40 C | routed |
-| Stretch: rejection at 2110 MHz | at least 12 dB | 11.02 dB, missed | ff | schematic |
-| Stretch: noise figure | at most 10 dB | 10.70 dB, missed | ss | schematic |
+| Sequencer flow: violations, setup and hold slack slow, fast | 0, 0 ns | 0; 7.25, 1.07; 13.24, 0.20 ns | ss 1.60 V 100 C, ff 1.95 V -40 C | routed |
+| Stretch: rejection at 2110 MHz | at least 12 dB | 10.12 dB, missed | tt | extracted core |
+| Stretch: noise figure | at most 10 dB | 13.80 dB, missed | ss | extracted core |
 
 The same run gave these working figures.
 
 | Figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| Onset code, small-signal | 36 | 38 | 30 | 23 |
-| Onset code, searched by the sequencer | 37 | 39 | 30 | 23 |
-| Back-off code | 20 | 21 | 16 | 13 |
-| Tuning code | 16 | 6 | 6 | 29 |
-| Loaded Q over the three back-off codes | 23.4 to 25.3 | 25.2 to 27.1 | 24.6 to 26.5 | 21.4 to 24.3 |
-| Core bench onset (cell, coil, DAC, bias alone) | 36 | 40 | 31 | 22 |
+| Onset code, small-signal | 34 | 40 | 31 | 27 |
+| Onset code, searched by the sequencer | 34 | 41 | 32 | 27 |
+| Back-off code | 16 | 19 | 15 | 13 |
+| Tuning code | 15 | 6 | 6 | 26 |
+| Loaded Q over the three back-off codes | 19.1 to 20.7 | 20.1 to 21.5 | 20.4 | 19.1 to 21.1 |
+| Gain at 1950 MHz, worst back-off code (dB) | 8.71 | 7.21 | 9.22 | 10.93 |
+| Output 1 dB compression, worst back-off code (dBm) | -7.30 | -6.90 | -7.99 | -7.97 |
+| Noise figure (dB) | 11.33 | 13.80 | 10.34 | 8.60 |
+| Peak cell conductance over the tank loss (core bench) | 1.29 | 1.18 | 1.22 | 1.42 |
 
 The open rows and parts are listed in `signoff/pending`, which `make test`
-prints. The compression row is missed by about 5 dB at every corner, and its
-attempts are recorded in `doc/failures.rst`.
+prints. The compression row is missed by 0.9 to 2.0 dB at every corner, and
+its attempts are recorded in `doc/failures.rst`, section 9. The drawn core
+(`doc/core_layout.png`, 48 241 um2) passes DRC in the kit's KLayout deck and in
+Magic, matches its schematic in LVS, and the layout fault (one bank unit left
+out of the array) fails LVS as it should.
+
+The large-signal bench splits the compression into its causes at the back-off
+code. The first cut was run with the same bench at commit 5c69ef2 (schematic
+core), and the present design with `signoff sim` at commit d54a06c (extracted
+core). The tank swing is peak differential at a 12.2 % rise of the net tank
+conductance, and the estimate refers it to the output through the buffer's
+loss. The compression bench reads 0.9 to 2.0 dB lower than this estimate,
+because it also takes the gm stage and the buffer at large signal and the worst
+of the three back-off codes.
+
+| Corner | Tank swing at 1 dB, first cut / now | Buffer loss (dB) | Gate-source fraction | gm/I (1/V) | c | Estimate (dBm) |
+|---|---|---|---|---|---|---|
+| tt | 234 / 336 mV | 4.55 / 3.21 | 0.50 / 0.32 | 14.0 / 16.4 | 0.079 / 0.085 | -10.3 / -5.8 |
+| ss | 242 / 377 mV | 5.15 / 3.35 | 0.50 / 0.32 | 12.8 / 13.9 | 0.082 / 0.089 | -10.6 / -5.1 |
+| ss_cold | 190 / 278 mV | 4.47 / 2.83 | 0.51 / 0.32 | 17.3 / 18.5 | 0.086 / 0.094 | -11.9 / -7.1 |
+| ff | 156 / 283 mV | 3.56 / 2.88 | 0.50 / 0.32 | 21.2 / 20.1 | 0.086 / 0.082 | -12.7 / -6.9 |
 
 One system transient at tt (whole circuit with the sequencer in d_cosim,
-9 us) took 10.1 CPU minutes on one thread as `ngspice -b`, run beside two other
-simulations on an 8-core machine, twice the 5 minutes planned. The CI run above
-took 19.5 minutes of wall time on 8 cores, from the start of `.ci/run` to its
-end.
+9 us, drawn core) took 17.8 CPU minutes on one thread (`signoff sim` at commit
+d54a06c, beside a CI run on the same 8-core machine), against 5 minutes
+planned. The CI run of commit d54a06c took 53.9 minutes of wall time on
+8 cores from the start of `.ci/run` to its end, with the crossing runs beside
+it for its first 40 minutes. The CI run of commit bc298b7, alone on the
+machine, took 51.7 minutes and ended SIGNOFF FAIL on the common-mode row,
+which the buffer's gate resistors then mended (`doc/failures.rst`, section
+13). Both are over the 30 minutes aimed at, and `signoff/pending` lists the
+ten system runs as the cause.
 
-Three crossing corners were run outside CI with `make crossings`
-(`benches/crossings.toml`, one nominal run each, schematic): ff at 1.71 V and
-85 C with low passives, ff at 1.89 V and -40 C with high passives, and ss at
-1.71 V and 85 C with low passives. Every row that these benches judge was met
-there. The table gives the figures that come closest to a limit.
+Three crossing corners were run outside CI (`make crossings`, `make sequence`,
+`benches/crossings.toml`) on commit d54a06c with the drawn core, except the
+response and core rows, which come from commit aacfef7 before the buffer's gate
+resistors were added (their onsets then read 2 codes lower at 85 C): ff at
+1.71 V and 85 C with low passives, ff at 1.89 V and -40 C with high passives,
+and ss at 1.71 V and 85 C with low passives.
 
 | Figure | ff, 1.71 V, 85 C | ff, high passives | ss, low passives |
 |---|---|---|---|
-| Small-signal and searched onset | 51, 52 | 20 | 49, 50 |
-| Tuning code | 29 | 6 | 29 |
-| Gain, rejection (dB) | 7.88, 12.51 | 11.55, 10.87 | 7.87, 12.82 |
-| Peak offset (MHz) | 3.66 | 4.84 | 1.85 |
-| Noise figure (dB) | 10.85 | 7.48 | 11.07 |
-| Supply current (mA) | 16.1 | 14.6 | 14.0 |
-| System rejection, ring-down (dB) | 13.39, 18.7 | not run | 13.57, 18.2 |
+| Small-signal onset (stability bench) | 44 | 24 | 52 |
+| Onset over 8 mismatch samples (supply bench) | 42 to 45 | 23 to 26 | 50 to 54 |
+| Tuning code | 26 | 6 | 26 |
+| Gain, rejection (dB), response bench | 6.66, 10.10 | 10.45, 9.28 | 7.43, 10.94 |
+| Peak offset (MHz) | 5.09 | 4.82 | 2.61 |
+| Output 1 dB compression (dBm) | -7.23, missed | -7.58, missed | -6.87, missed |
+| Supply rejection, worst of 8 samples (dB) | 85.6 | 83.8 | 81.0 |
+| Common-mode conductance at code 63 (mS) | 26.1 | 14.4 | 19.4 |
+| System: searched onset, rejection, ring-down | not run | 24, 10.33 dB, 27.4 dB | not run |
 
-At 85 C with low passives the onset lies 5 to 7 codes below the top of the
-sequencer window and the tuning code 2 codes below the top of the bank, which
-leaves less margin there than at the locked corners.
+At ss with low passives the onset lies at code 52, so with one LSB of search
+error it reaches 53, three codes below the top of the sequencer window rather
+than four, and one mismatch sample reaches 54. The tuning codes stay between 6
+and 26 of 31 everywhere.
 
-The curves below come from `make plots` (`doc/plots.py`, generated files),
-which runs the response and core benches at every corner on the schematic.
+The search was also run at one end of the temperature range and the latched
+code operated at the other (`make sequence`, commit d54a06c, ss at 1.71 V):
+
+| Searched at | Latched code | Operated at | Net conductance at f0 | Loaded Q | Gain, rejection |
+|---|---|---|---|---|---|
+| 85 C (onset 41 searched) | 20 | -40 C (onset 31) | +0.79 mS, no oscillation | 35.0 | 13.8 dB, 15.1 dB |
+| -40 C (onset 32 searched) | 15 | 85 C (onset 40) | +1.76 mS | 15.5 | 5.0 dB, 8.5 dB |
+
+Neither order oscillates, but the loaded Q leaves the 18 to 30 window both
+ways, so the search must run at every power-up and after a temperature change.
+
+The curves below come from `make plots` (`doc/plots.py`, generated files) at
+commit d54a06c, which runs the response and core benches at every corner on
+the extracted core. The layout picture comes from `make layout`
+(`layout/plot_core.py`).
 
 ![Response at the back-off code](doc/response.png)
 
 ![Net tank conductance against DAC code](doc/conductance.png)
+
+![Drawn core](doc/core_layout.png)
 
 ## 2. Set-up
 
