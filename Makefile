@@ -78,7 +78,8 @@ $(CORE_GDS): layout/qtank_core.tcl
 	@test -s $@ || { echo "Magic wrote no $@" >&2; exit 1; }
 
 # The whole-resonator benches simulate signoff's extraction with its fingers
-# merged, which gives the same figures at a fraction of the transient time.
+# merged into one device each, which leaves the core bench's figures unchanged
+# to five digits and the transients near the schematic's speed.
 $(CORE_PEX): $(CORE_GDS) build/xschem/qtank_core.spice layout/merge_fingers.py
 	$(SIGNOFF) extract signoff/qtank_core.toml qtank_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/qtank_core.spice $@

@@ -212,7 +212,7 @@ offset is then 0.6 to 4.7 MHz at the corners (``response`` bench, extracted).
 
 ``signoff extract`` writes one device a finger (439 devices against 54 in the
 schematic), and the ``compression`` bench at ff did not finish within its
-20 minutes. Magic's own merging writes summed junction areas next to M = k,
+20 minutes on a machine loaded with other runs. Magic's own merging writes summed junction areas next to M = k,
 which SPICE multiplies again, and left the tt tank 45 MHz low at tuning code
 0. The core is now simulated from signoff's extraction with identical fingers merged by
 ``layout/merge_fingers.py`` (32 devices, m = k, mean junction terms), whose
