@@ -16,10 +16,11 @@ CELLS     := qtank_gm qtank_core qtank_dac qtank_buffer qtank_peak qtank_stronga
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 BACKOFF   := $(shell sed -n 's/.*parameter int BACKOFF *= *\([0-9]*\).*/\1/p' rtl/qtank_seq.sv)
 COSIM     := build/cosim/qtank_seq.vvp build/cosim/qtank_seq_cosim.so
+OSDI      := build/osdi/qtank.osdi
 
 .PHONY: all netlists cosim typ corners crossings sequence tmsearch blocks model layout plots test unit sequencer flow signoff pending clean
 
-all: netlists cosim
+all: netlists cosim $(OSDI)
 
 # ---------------------------------------------------------------- netlists
 netlists: $(NETLISTS)
@@ -39,22 +40,27 @@ build/cosim/qtank_seq.vvp: rtl/qtank_seq.sv verif/build_cosim.sh
 build/cosim/qtank_seq_cosim.so: rtl/qtank_seq.sv verif/qtank_seq_cosim.sv verif/build_cosim_verilator.sh
 	bash verif/build_cosim_verilator.sh $(BACKOFF) $@
 
+$(OSDI): model/qtank.va
+	@mkdir -p build/osdi
+	openvaf model/qtank.va -o $@
+
 # ---------------------------------------------------------------- benches
 typ: netlists cosim $(CORE_PEX)
 	$(SIGNOFF) sim $(CONFIG) response --corner tt
 	$(SIGNOFF) sim $(CONFIG) system --corner tt
 
-corners: netlists cosim $(CORE_PEX)
-	for bench in response noise compression supply current stability system core; do \
-	    $(SIGNOFF) sim $(CONFIG) $$bench || exit 1; done
+# A missed row makes signoff sim exit 1, so the loops run every bench first.
+corners: netlists cosim $(OSDI) $(CORE_PEX)
+	status=0; for bench in system response noise compression supply current stability core model; do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench || status=1; done; exit $$status
 
 # Crossing corners, outside CI; benches/crossings.toml adds them to the locked ones.
 CROSSINGS := ff_hot_low,ff_passives_high,ss_passives_low
 
 crossings: netlists cosim $(CORE_PEX)
-	for bench in response core noise current stability compression system; do \
-	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings/$$bench || exit 1; done
-	$(SIGNOFF) sim benches/crossings.toml supply --corner $(CROSSINGS) -j 8 --out build/crossings/supply
+	status=0; for bench in response core noise current stability compression system; do \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings/$$bench || status=1; done; \
+	$(SIGNOFF) sim benches/crossings.toml supply --corner $(CROSSINGS) -j 8 --out build/crossings/supply || status=1; exit $$status
 
 # A code searched at one end of the temperature range, operated at the other,
 # outside CI; both chains run side by side.
@@ -69,8 +75,10 @@ tmsearch: netlists cosim $(CORE_PEX)
 blocks: netlists
 	bash benches/blocks/run_blocks.sh
 
-model:
-	@echo "make model: the Verilog-A model is not built yet (signoff/pending)" >&2; exit 1
+# Every tuning and DAC code through the model at each corner, with spot
+# checks on the transistors, outside CI.
+model: netlists $(OSDI) $(CORE_PEX)
+	$(SIGNOFF) sim benches/model.toml modelsweep --samples 0 -j 4 --out build/model
 
 # ---------------------------------------------------------------- layout
 $(CORE_GDS): layout/qtank_core.tcl
@@ -89,12 +97,18 @@ layout: $(CORE_PEX)
 	$(SIGNOFF) run signoff/qtank_core.toml --only drc,lvs
 	$(PYTHON_EXE) layout/plot_core.py $(CORE_GDS) doc/core_layout.png
 
-# The datasheet plots are generated files, committed with this rule.
-plots: netlists $(CORE_PEX)
+# The datasheet plots are generated files, committed with this rule. Every
+# signoff sim empties its --out folder first, so the response run goes first
+# and the others get subfolders of their own. signoff sim exits non-zero on
+# the missed compression row, so that status is ignored, and plots.py fails
+# instead if a corner left no curve.
+plots: netlists $(CORE_PEX) model
 	$(SIGNOFF) sim $(CONFIG) response --out build/plots
 	$(SIGNOFF) sim $(CONFIG) core --out build/plots/core
 	mkdir -p build/plots/spec && cp -r build/plots/core/spec/core build/plots/spec/
-	$(PYTHON) doc/plots.py build/plots
+	-$(SIGNOFF) sim $(CONFIG) compression --samples 0 --out build/plots/compression
+	$(PYTHON) doc/plots.py --response build/plots --conductance build/plots \
+	    --compression build/plots/compression --tuning build/model
 
 # ---------------------------------------------------------------- tests
 unit:
@@ -105,7 +119,7 @@ sequencer:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists cosim $(CORE_PEX)
+signoff: netlists cosim $(OSDI) $(CORE_PEX)
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || exit 1; done
 
 pending:

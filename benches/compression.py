@@ -5,6 +5,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from qtank import bench, measure
@@ -33,14 +35,24 @@ def sweep(tank, qcode, tune):
         if len(pin) > 3 and small - (pout[-1] - pin[-1]) > STOP_AFTER_DB:
             break
         amplitude *= 10 ** (STEP_DB / 20)
-    return measure.compression_point(pin, pout)
+    return pin, pout
 
 
 def run(corner):
     tank, codes = bench.searched_tank(corner, "compression bench")
 
-    results = [{"op1db": sweep(tank, qcode, codes.tune)} for qcode in codes.neighbours]
+    results = []
+    curves = []
+    for qcode in codes.neighbours:
+        pin, pout = sweep(tank, qcode, codes.tune)
+        curves.append((pin, pout))
+        results.append({"op1db": measure.compression_point(pin, pout)})
     bench.report_worst(results, "op1db", "op1db", "dbm", min)
+
+    # curve for the datasheet plot, at the nominal back-off code
+    table = np.column_stack(curves[1])
+    np.savetxt(corner.folder / "compression_curve.csv", table, delimiter=",", fmt="%.6g",
+               header="pin_dbm,pout_dbm", comments="")
 
 
 bench.main(run)

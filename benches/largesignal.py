@@ -17,30 +17,20 @@ LAST_SWING   = 1.0
 SMALL_INPUT  = 0.004          # V peak differential at the source
 MISS         = 0.02           # input-driven swing may fall this far short of the 1 dB swing
 SETTLE       = 22e-9          # about six tank time constants
-WINDOW       = 16 / bench.F_PASS
+PERIODS      = 16
 SAVED        = ("xdut.tp", "xdut.tn", "xdut.xcore.s1", "outp", "outn", "inp", "inn")
 
 
 def transient(tank, codes, drive=0.0, amplitude=0.0):
     """Fundamentals of one fresh run, with a current of peak drive pushed
     into TP and out of TN, or with amplitude at the input source."""
-    probe = f"IDRIVE xdut.tn xdut.tp dc 0 sin(0 {drive} {bench.F_PASS})\n" if drive else ""
-    tank.options["extra"] = probe + ".save " + " ".join(f"v({node})" for node in SAVED)
-    tank.fresh(codes.backoff, codes.tune, amplitude)
-    tank.session.run(f"tran 5p {SETTLE + WINDOW} 0 5p")
-    tank.runs += 1
-    time = tank.session.vector("time").real
-
-    def phasor(plus, minus):
-        wave = tank.session.vector(plus).real - tank.session.vector(minus).real
-        return measure.tone_phasor(time, wave, bench.F_PASS, SETTLE, SETTLE + WINDOW)
-
-    across = phasor("xdut.tp", "xdut.tn")
+    phasor = tank.driven(codes.backoff, codes.tune, SAVED, drive, amplitude, SETTLE, PERIODS)
+    across = phasor["xdut.tp"] - phasor["xdut.tn"]
     return {"swing": abs(across),
             "conductance": (-1j * drive / across).real,
-            "output": abs(phasor("outp", "outn")),
-            "input": abs(phasor("inp", "inn")),
-            "gate": abs(phasor("xdut.tp", "xdut.xcore.s1"))}
+            "output": abs(phasor["outp"] - phasor["outn"]),
+            "input": abs(phasor["inp"] - phasor["inn"]),
+            "gate": abs(phasor["xdut.tp"] - phasor["xdut.xcore.s1"])}
 
 
 def conductance_at_f0(tank, qcode, tune):

@@ -18,13 +18,13 @@ MODEL = bench.ROOT / "build" / "cosim" / "qtank_seq_cosim.so"
 # timeline, in seconds
 RESET_END   = 100e-9
 TEST_START  = 200e-9
-TEST_END    = 8.30e-6       # the search takes 399 cycles of 20 ns
-QUIET       = (8.36e-6, 8.40e-6)
-TONE_PASS   = (8.40e-6, 8.65e-6)
-RING        = (8.652e-6, 8.657e-6, 8.662e-6, 8.667e-6)
-SETTLED     = (8.72e-6, 8.76e-6)
-TONE_STOP   = (8.76e-6, 9.01e-6)
-STOP        = 9.02e-6
+TEST_END    = 4.94e-6       # the search takes 231 cycles of 20 ns
+QUIET       = (5.00e-6, 5.04e-6)
+TONE_PASS   = (5.04e-6, 5.29e-6)
+RING        = (5.292e-6, 5.297e-6, 5.302e-6, 5.307e-6)
+SETTLED     = (5.36e-6, 5.40e-6)
+TONE_STOP   = (5.40e-6, 5.65e-6)
+STOP        = 5.66e-6
 AMPLITUDE   = 0.010         # V peak differential at the source
 RAMP        = 1e-9
 
@@ -70,6 +70,9 @@ def system_deck(corner, tune):
     control = f"""
 {LOGIC}
 {tones}
+* KLU takes about 8 % off this, the longest run; .noise stays on the default solver
+.option klu
+
 .control
 set num_threads=1
 save {saves}

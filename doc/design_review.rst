@@ -86,8 +86,8 @@ names another run.
    * - R8
      - The CPU budget left out most system runs.
      - high
-     - System runs are single transients of about 9 us, queued with the rest
-       under ``-j 8``; their CPU time is recorded in the README.
+     - System runs are single transients of 5.66 us with a 24-cycle listen,
+       queued first under ``-j 8``; their CPU time is recorded in the README.
      - one timed ``system`` run at tt; the CI wall time
    * - R9
      - The DAC range rule contradicted the onset window.
@@ -145,8 +145,10 @@ they stand for the design.
    * - S3
      - A 640 ns wait is too short for onsets near code 56.
      - medium
-     - The wait is 48 cycles (960 ns). The onsets lie at codes 27 to 40 over
-       the corners, so one LSB above onset grows faster than at code 56.
+     - The wait was set to 48 cycles (960 ns) for the first cut, and cut to
+       24 cycles (480 ns) after the runs of the drawn core showed the growth
+       (design failures, section 14). At ss with low passives (onset 52) the
+       search reads 53, within one LSB.
      - ``sequencer`` bench (trial timing); ``system`` bench
    * - S4
      - An onset measured at 1950 MHz reads about 2 LSB high, because the tank

@@ -239,3 +239,37 @@ and the wider devices moved it into the sweep. A 20 ohm kit poly resistor
 (``res_generic_po``, 5 um by 2 um) in series with each side's gates makes the
 input conductance positive again: the minimum is now 10.5 mS at ss_cold near
 11 GHz, and the gain at tt is unchanged within 0.1 dB.
+
+14. System transient four times its CPU budget
+==============================================
+
+One system run at tt took 17.8 CPU minutes on the drawn core (``signoff sim``
+at commit d54a06c, beside a CI run), and CI took 51.7 to 53.9 minutes, ten
+system runs taking most of it. The transient is 9.02 us at a fixed 20 ps step
+(457 754 points) over 810 equations, about 150 of them kit MOSFETs whose body
+networks add five nodes each, at 2.1 Newton iterations a point. Device
+evaluation is 71 % of the time, so neither the step control nor the solver
+can give much. The 48-cycle listen set the length, seven trials of 57 cycles.
+
+The listen was cut to 24 cycles (480 ns), and the transient uses KLU. In the
+tt run with the longer listen, the onset code itself (34) grew from the
+kick's 24 mV to 50 mV in 110 ns and saturated at 175 mV, and code 35 grows
+faster. The system transient is now 5.66 us and took 7.7 CPU minutes at tt
+alone on the machine, with the same searched code, ring-down and rejection as
+before (``signoff sim`` at tt, this change). At ss with low passives, the
+onset code 52 grew from 21 mV to 115 mV within the listen without tripping the
+comparator, and codes 53 and 54 tripped (searched 53, 1 LSB, ``signoff sim``
+of ``system`` at that crossing). The detector therefore needs well over its
+36 to 49 mV when the swing rises this slowly, so the listen was not cut below
+24 cycles. KLU took 8 % off a 1.5 us piece of the same transient.
+
+A 25 ps step was tried as a third attempt. It took 6.4 CPU minutes at tt
+(386 s against 462 s), gave the same codes, and moved the rejection from
+10.45 to 10.54 dB and the ring-down from 27.49 to 27.28 dB (``signoff sim`` of
+``system`` at tt on a copy). The trapezoidal rule shifts a driven tone's
+response up in frequency by about (pi f h)^2 / 3, 15 MHz at 1950 MHz for
+25 ps against 10 MHz for 20 ps, which favours the passband tone over the
+stopband one. The step was left at 20 ps so that the rejection row is not
+read optimistic, and the system run stays over the 5-minute budget, at
+7.7 CPU minutes. Device evaluation bounds it, at about 1.6 ms a point for the
+whole circuit, and the search itself needs seven trials of at least 480 ns.

@@ -6,7 +6,7 @@ module qtank_seq #(
     parameter int BACKOFF       = 17,
     parameter int QUENCH_CYCLES = 2,
     parameter int SETTLE_CYCLES = 4,
-    parameter int WAIT_CYCLES   = 48,
+    parameter int WAIT_CYCLES   = 24,
     parameter int WINDOW_LOW    = 12,
     parameter int WINDOW_HIGH   = 56
 ) (

@@ -7,7 +7,7 @@
 module qtank_seq_reset_tb;
 
     localparam int OUTPUT_BITS   = 21;
-    localparam int SEARCH_CYCLES = 7 * (2 + 4 + 1 + 48 + 1 + 1);
+    localparam int SEARCH_CYCLES = 7 * (2 + 4 + 1 + 24 + 1 + 1);
 
     logic       clk     = 1'b0;
     logic       rst_n   = 1'b0;

@@ -30,7 +30,7 @@ module qtank_seq_lane #(
 
     localparam int QUENCH_CYCLES = 2;
     localparam int SETTLE_CYCLES = 4;
-    localparam int WAIT_CYCLES   = 48;
+    localparam int WAIT_CYCLES   = 24;
 
     logic  flag;
     string first_violation;
@@ -128,7 +128,7 @@ module qtank_seq_tb;
     localparam int LANES         = 3;
     localparam int WINDOW_LOW    = 12;
     localparam int WINDOW_HIGH   = 56;
-    localparam int TRIAL_CYCLES  = 2 + 4 + 1 + 48 + 1 + 1;
+    localparam int TRIAL_CYCLES  = 2 + 4 + 1 + 24 + 1 + 1;
     localparam int SEARCH_CYCLES = 7 * TRIAL_CYCLES;
     localparam int NEVER         = 64;
 

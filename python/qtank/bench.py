@@ -170,6 +170,27 @@ CWELL2 xdut.xcore.s2 vdd {WELL_FARAD}
 """
 
 
+def block_deck(corner, title, body):
+    """Blocks on their own with the bias that feeds them, the supply with
+    its ripple and the bench reference. The DAC sits at code 0 with a
+    resistor in place of the cell's sink diode, so the bias sees its load."""
+    vdd = corner.vdd
+    return f"""* ikat_qtank {title}
+.include {corner.header}
+.include {corner.netlist}
+{schematic_includes(corner.netlist)}
+VSUP vdd 0 dc {vdd} sin({vdd} {RIPPLE_V} {RIPPLE_HZ})
+IREF vdd iref dc {IREF_A}
+
+XBIAS iref nbias idac vdd 0 qtank_bias
+VLOW  low 0 dc 0
+XDAC  low low low low low low idac qbias vdd 0 qtank_dac
+RQB   qbias 0 10k
+{body}
+.end
+"""
+
+
 # ----------------------------------------------------------------------------
 #  Tank under test
 # ----------------------------------------------------------------------------
@@ -252,6 +273,20 @@ class Tank:
         out = self.session.vector("outp") - self.session.vector("outn")
         pins = self.session.vector("inp") - self.session.vector("inn")
         return freq, out / pins
+
+    def driven(self, qcode, tune, nodes, drive=0.0, amplitude=0.0, settle=22e-9, periods=16):
+        """Phasors at F_PASS of the given nodes from one fresh transient, with
+        a current of peak drive pushed into TP and out of TN, or with
+        amplitude at the input source. The window starts after settle."""
+        probe = f"IDRIVE xdut.tn xdut.tp dc 0 sin(0 {drive} {F_PASS})\n" if drive else ""
+        self.options["extra"] = probe + ".save " + " ".join(f"v({node})" for node in nodes)
+        window = periods / F_PASS
+        self.fresh(qcode, tune, amplitude)
+        self.session.run(f"tran 5p {settle + window} 0 5p")
+        self.runs += 1
+        time = self.session.vector("time").real
+        return {node: measure.tone_phasor(time, self.session.vector(node).real, F_PASS, settle, settle + window)
+                for node in nodes}
 
     # searches
 

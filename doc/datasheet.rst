@@ -1,0 +1,350 @@
+.. ==========================================================================
+.. datasheet.rst         ikat-qtank resonator datasheet
+.. ==========================================================================
+
+====================
+ikat-qtank datasheet
+====================
+
+1. Description and block diagram
+================================
+
+ikat-qtank is a second-order bandpass resonator at 1950 MHz on SKY130, for the
+transmit path of a UMTS-class transceiver, where it is placed between the
+quadrature up-converter and the PA driver. A cascoded differential pair drives
+an LC tank. The tank is a 3 nH centre-tapped coil outside the core, a fixed MIM
+capacitor and a 5-bit switched-MIM bank. A source-follower buffer drives a
+100 ohm differential load.
+
+Most of the tank loss is cancelled by a differential source follower with
+capacitive feedback, the CMOS form of the differential common-collector
+negative resistance. Its current, and with it the loaded Q, is set by a 6-bit
+current DAC. The DAC code is found on the chip in test mode. An on-chip
+sequencer kicks the tank, a peak detector and a StrongARM comparator report
+whether it oscillates, and a successive-approximation search finds the onset
+code. A fixed back-off from the onset then gives the code for normal operation.
+
+The negative-resistance cell and the tuning bank form the drawn core
+(qtank_core). The other blocks are schematics in the top level ``ikat_qtank``,
+and the sequencer (qtank_seq) is SystemVerilog. The block diagram shows how they
+are connected.
+
+::
+
+                +------------- VDD (centre tap) -------------+
+                |                                            |
+     INP ---+---+---[qtank_gm]===TP/TN===[qtank_buffer]=== OUTP/OUTN (100 ohm)
+     INN ---+          |          ||  \
+         100 ohm src   |   [qtank_coil] [qtank_core: negres + tuning bank] <-- TUNE[4:0]
+                       |          ||          ^ QBIAS
+     IREF --[qtank_bias]-----------------[qtank_dac] <-- QCODE[5:0]
+                                  ||
+                            [qtank_peak] -> [qtank_strongarm] -> FLAG
+                              ^ KICK, HOLD_RST, TEST     ^ CMP_CLK
+                                      |                  |
+                                  [qtank_seq] (SystemVerilog, d_cosim in benches)
+
+2. Pins
+=======
+
+The pins of ``ikat_qtank`` are listed below in the order of its subcircuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.71 to 1.89 V, shared with digital logic
+   * - INP, INN
+     - input
+     - signal from a 100 ohm differential source, AC-coupled inside
+   * - OUTP, OUTN
+     - output
+     - drives 100 ohm differential
+   * - IREF
+     - input
+     - 50 uA reference current into the bias mirror
+   * - TUNE4 to TUNE0
+     - input
+     - code of the switched-MIM bank, about 27 fF differential a step
+       (extracted)
+   * - QCODE5 to QCODE0
+     - input
+     - Q-enhancement DAC code, about 110 uA of cell current per side a step at
+       tt
+   * - TEST
+     - input
+     - enables the peak detector and the comparator, which draw no current
+       while it is low
+   * - KICK
+     - input
+     - a rising edge rings the tank with a single pulse of about 0.25 ns
+   * - HOLD_RST
+     - input
+     - resets the hold capacitors of the peak detector
+   * - CMP_CLK
+     - input
+     - comparator clock, FLAG is valid within 2 ns of its rising edge
+   * - FLAG
+     - output
+     - high when the tank oscillates
+
+3. Electrical characteristics
+=============================
+
+Every whole-resonator figure is simulated with the extraction of the drawn
+core (capacitance only, parallel fingers merged into one device each), plus the
+part of the followers' p-well junction that the extraction leaves out. The other blocks are
+simulated from their schematics with estimated routing in the top level. The
+view "extracted core" marks these figures, "RTL" the sequencer's Icarus
+testbenches, "hardened sequencer" its routed flow and "model" the behavioural
+model.
+
+Every testbench drives the input from a 100 ohm differential source, loads the
+output with 100 ohm differential and puts 20 mV of 100 MHz ripple on VDD. Each
+corner is measured at the back-off code that its own search finds. Because the
+search may be off by one LSB, the figure is the worst over the back-off codes
+that onset-1, onset and onset+1 give.
+
+.. include:: characteristics.rst
+
+4. Test mode
+============
+
+The search runs on the 50 MHz reference clock (20 ns a cycle) with the input
+quiet. It is started by a rising edge of ``test_en`` and consists of seven
+trials: code 0 first, then one successive-approximation step for each bit from
+the MSB. TEST is asserted for the whole search. Each trial runs through the
+phases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 16 12 10 10 28
+
+   * - Phase
+     - Cycles
+     - QCODE
+     - HOLD_RST
+     - KICK
+     - CMP_CLK
+     - Purpose
+   * - Quench
+     - 2
+     - 0
+     - 1
+     - 0
+     - 0
+     - the previous trial's oscillation dies
+   * - Settle
+     - 4
+     - trial code
+     - 1
+     - 0
+     - 0
+     - bias settles at the trial code
+   * - Kick
+     - 1
+     - trial code
+     - 0
+     - 1
+     - 0
+     - rings the tank
+   * - Listen
+     - 24
+     - trial code
+     - 0
+     - 0
+     - 0
+     - an oscillation grows above the detector threshold
+   * - Strobe
+     - 1
+     - trial code
+     - 0
+     - 0
+     - 1
+     - the comparator decides
+   * - Sample
+     - 1
+     - trial code
+     - 0
+     - 0
+     - 0
+     - FLAG is taken at the end of the cycle
+
+A trial therefore takes 33 cycles (660 ns), and the search 231 cycles
+(4.62 us). A trial that trips clears its bit, and one that stays quiet keeps
+it. The onset is one above the highest quiet code, and the latched code is
+onset - floor(onset * 17 / 32). At the end of the search DONE is asserted and
+the latched code is driven on QCODE until the next search.
+
+ERROR is asserted and code 0 is latched when the tank trips at code 0, when no
+code trips, when the onset lies outside codes 12 to 56, or when the back-off
+step is zero. The onset is held in 7 bits, so a search without a trip reads 64
+and never wraps to 0. After reset the code is 0, and a search aborted by
+``test_en`` falling keeps the code latched before it. The onset moves with
+temperature, so the search must run at every power-up and after a temperature
+change.
+
+The sequencer's parameters are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 10 65
+
+   * - Parameter
+     - Value
+     - Meaning
+   * - BACKOFF
+     - 17
+     - back-off step in 32nds of the onset code
+   * - QUENCH_CYCLES
+     - 2
+     - cycles at code 0 with HOLD_RST asserted
+   * - SETTLE_CYCLES
+     - 4
+     - cycles at the trial code with HOLD_RST asserted
+   * - WAIT_CYCLES
+     - 24
+     - listen cycles between the kick and the strobe
+   * - WINDOW_LOW, WINDOW_HIGH
+     - 12, 56
+     - lowest and highest onset accepted
+
+The ports of ``qtank_seq`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 50 MHz reference clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - test_en
+     - input
+     - a rising edge starts a search, and falling aborts it
+   * - flag
+     - input
+     - from FLAG
+   * - qcode[5:0]
+     - output
+     - to QCODE5 to QCODE0
+   * - test, kick, hold_rst, cmp_clk
+     - output
+     - to TEST, KICK, HOLD_RST and CMP_CLK
+   * - done
+     - output
+     - the last search has finished
+   * - error
+     - output
+     - the last search failed and code 0 is latched
+   * - onset[6:0]
+     - output
+     - onset code of the last search, 64 when nothing tripped
+
+Every output is a flip-flop, so QCODE, KICK and CMP_CLK never glitch.
+
+5. Behavioural model
+====================
+
+``model/qtank.va`` is a Verilog-A model of the whole resonator between its
+input and output pins, compiled with OpenVAF and loaded into ngspice as an OSDI
+device (``N`` element, ``.model`` of type ``qtank``). The differential tank
+voltage v is one internal node. The input stage injects gm times the input
+voltage into it. The tank is the coil (L with its series loss r) in parallel
+with the capacitance of the fixed MIM and the bank, the parallel loss of the
+fixed part and of each bank bit, and the cell. The cell's conductance is a
+polynomial in the DAC code, and it falls with the peak tank swing A as
+1 - k A\ :sup:`2`, which sets the model's compression. The buffer is an
+open-circuit gain behind an output resistance into the load.
+
+The ``model`` testbench fits every parameter at each corner from block
+simulations, then runs the model at the corner's own tuning and back-off codes
+and prints its gain error at 1950 MHz against the transistors. The parameters
+and the simulations they come from are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 44 34
+
+   * - Parameter
+     - Meaning
+     - Source
+   * - tune, qcode
+     - tuning and DAC codes, as on the pins
+     - the corner's own search
+   * - gm, g_in, c_in
+     - transconductance into the tank, differential input admittance
+     - gm stage with its bias, tank pins held at VDD
+   * - l, r_coil
+     - coil inductance and series loss, leads included
+     - tank admittance from 1.7 to 2.3 GHz at DAC code 0
+   * - c_fixed, c_bit0 to c_bit4
+     - fixed and bank capacitance, one weight a bit
+     - zero-susceptance frequency at every tuning code, DAC code 0
+   * - g_par, g_bit0 to g_bit4
+     - parallel loss of the fixed part and of each bank bit
+     - tank conductance at every tuning code's own resonance, less the coil's
+   * - g1 to g5, c1 to c3
+     - cell conductance and capacitance against qcode / 63
+     - tank admittance at 1950 MHz at every DAC code
+   * - k_large
+     - fall of the cell conductance per V\ :sup:`2` of peak swing
+     - driven transients at 20 mV and 300 mV of tank swing
+   * - a_open, r_out
+     - buffer gain and output resistance
+     - buffer with its bias, 100 ohm and open load
+
+The bank and loss fits are set to be exact at the chosen tuning code, so the
+model's error grows away from it. ``make model`` carries the model over all 32
+tuning codes and all 64 DAC codes at each corner, finds where its own ring test
+says the tank oscillates, and compares six code pairs that no testbench
+visits with transistor runs.
+
+The model leaves out noise, the supply and its ripple, common-mode behaviour,
+the test-mode blocks (detector, comparator and kick) and the sequencer. Its
+compression comes from the cell alone, so the gm stage and buffer at large
+signal are missing from it. The cell's conductance is taken at 1950 MHz and its
+large-signal coefficient at the back-off code, and both are used at every
+frequency and code.
+
+6. Typical curves
+=================
+
+The curves are generated files, written by ``doc/plots.py`` from the run
+folders of the testbenches and of the model sweep.
+
+.. figure:: response.png
+
+   Gain from the input pins into 100 ohm at each corner's back-off code,
+   extracted core, from ``make plots`` at commit d54a06c.
+
+.. figure:: conductance.png
+
+   Net tank conductance at f0 against QCODE in the core testbench at every
+   corner, extracted core, from ``make plots`` at commit d54a06c.
+
+.. figure:: compression.png
+
+   Output against input power at the corner with the lowest compression point
+   and its nominal back-off code, with the 1 dB point marked, extracted core,
+   from ``make plots``.
+
+.. figure:: tuning.png
+
+   Centre frequency of the behavioural model against TUNE at every corner,
+   from the model sweep of ``make model``, plotted by ``make plots``.
+
+.. figure:: core_layout.png
+
+   The drawn core (negative-resistance cell and tuning bank), from
+   ``make layout`` (``layout/plot_core.py``).

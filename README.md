@@ -165,7 +165,7 @@ the extracted core. The layout picture comes from `make layout`
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its shared
 library and XSPICE code models, xschem, Magic, Netgen, KLayout, Icarus
-Verilog 13, Yosys, the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with
+Verilog 13, Yosys, OpenVAF, the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with
 NumPy and pytest, and `signoff`, the project's sign-off command. `signoff` decides: its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 check that failed is listed in `signoff/pending`.
@@ -177,8 +177,9 @@ check that failed is listed in `signoff/pending`.
 runs the test-mode search at one corner and prints the onset code. `make layout`
 draws the core with Magic, checks DRC and LVS, extracts it and renders
 `doc/core_layout.png`. `make blocks` runs the block testbenches of the detector
-and comparator. `make model` stops with an error until the Verilog-A model
-exists.
+and comparator. `make model` fits the Verilog-A model at every corner and
+carries it over every tuning and DAC code, with spot checks against the
+transistors. The datasheet is `doc/datasheet.rst`.
 
 ## 3. Ports
 
@@ -200,10 +201,10 @@ The top level `ikat_qtank` (`spice/ikat_qtank.spice`) has the ports below.
 
 ## 4. Test mode
 
-With the input quiet, `qtank_seq` runs seven trials of 57 cycles of the 50 MHz
+With the input quiet, `qtank_seq` runs seven trials of 33 cycles of the 50 MHz
 reference clock: code 0, then a successive-approximation step for each bit
 from the MSB. Each trial quenches the tank at code 0, settles at the trial code,
-kicks the tank, waits 48 cycles and clocks the comparator. The onset is one
+kicks the tank, waits 24 cycles and clocks the comparator. The onset is one
 above the highest quiet code, and the latched code is
 onset - floor(onset * 17 / 32). ERROR latches code 0 for a trip at code 0, no
 trip, an onset outside codes 12 to 56 or a zero back-off step. The onset moves
@@ -220,9 +221,10 @@ temperature change.
 | `rtl/`, `verif/` | test sequencer, its Icarus testbenches and d_cosim build |
 | `flow/` | the stock OpenROAD flow for the sequencer, sky130hd |
 | `benches/` | whole-resonator benches, run by `signoff` as command benches |
+| `model/` | Verilog-A model of the resonator, compiled with OpenVAF |
 | `python/qtank/` | measurement and search code used by the benches, with tests in `tests/python/` |
 | `signoff/` | the two configurations (whole resonator, drawn core), locked limits and the pending list |
-| `doc/` | design review and design failures |
+| `doc/` | datasheet, design review, design failures and the generators of the datasheet's tables and plots |
 
 The benches are Python command benches rather than plain decks, because each
 one searches its own tuning and back-off codes over 20 to 30 AC analyses on one
