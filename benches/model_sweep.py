@@ -13,7 +13,6 @@ from qtank import bench, measure, model, search
 
 TOP_TUNE   = 2 ** bench.TUNE_BITS - 1
 SPAN       = (1.50e9, 2.60e9, 221)
-RING_LIMIT = 1e-3          # V at the output, far above what a kick leaves
 AMPLITUDES = 0.008 * 10 ** (np.arange(0, 36, 2) / 20)   # V peak differential at the source
 
 
@@ -91,11 +90,12 @@ def run(corner):
             peaks[qcode] = result["peak_mhz"] * 1e6
             rows.append([tune, qcode, result["peak_mhz"], result["q"], result["gain_db"]])
 
-        # A ring that grows, or that has reached the cell's limit, is oscillation.
+        # A ring that grows, or that has grown past the kick to the cell's
+        # limit, is oscillation; a stable ring only falls.
         def oscillates(qcode):
             session.set_codes(tune, qcode)
-            early, late = session.ring(peaks[qcode])
-            return bool(late > early or late > RING_LIMIT)
+            first, early, late = session.ring(peaks[qcode])
+            return bool(late > early or late > first)
         onset[tune] = search.lowest_true(oscillates, 0, model.TOP_QCODE)
     for row in rows:
         row.append(int(row[1] >= onset[row[0]]))

@@ -304,11 +304,119 @@ and the simulations they come from are listed below.
      - buffer gain and output resistance
      - buffer with its bias, 100 ohm and open load
 
+The fitted values at each corner's own codes are listed below, from the
+``model`` testbench of the CI run of commit 2a0f603, with the gain error that
+the model_agreement row judges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - Tuning code, back-off code
+     - 15, 16
+     - 6, 19
+     - 6, 15
+     - 26, 13
+   * - gm (mS)
+     - 5.60
+     - 4.54
+     - 5.29
+     - 7.00
+   * - l (nH), r_coil (ohm)
+     - 3.016, 4.96
+     - 3.012, 5.06
+     - 3.006, 5.15
+     - 3.013, 5.02
+   * - c_fixed (pF), c_bit0 (fF)
+     - 1.870, 19.7
+     - 2.054, 23.2
+     - 2.051, 23.4
+     - 1.698, 16.6
+   * - Cell conductance at the back-off code (mS)
+     - 2.58
+     - 2.61
+     - 2.53
+     - 2.52
+   * - k_large (1/V\ :sup:`2`)
+     - 0.60
+     - 0.45
+     - 0.83
+     - 0.85
+   * - Buffer gain into 100 ohm (dB), r_out (ohm)
+     - -3.20, 35.6
+     - -3.35, 39.7
+     - -2.83, 32.1
+     - -2.89, 28.3
+   * - Gain at 1950 MHz, model and transistors (dB)
+     - 8.71, 8.71
+     - 7.21, 7.21
+     - 9.48, 9.22
+     - 10.96, 10.93
+   * - Gain error (dB)
+     - 0.006
+     - 0.000
+     - 0.26
+     - 0.03
+
 The bank and loss fits are set to be exact at the chosen tuning code, so the
 model's error grows away from it. ``make model`` carries the model over all 32
 tuning codes and all 64 DAC codes at each corner, finds where its own ring test
 says the tank oscillates, and compares six code pairs that no testbench
 visits with transistor runs.
+
+The sweep's results are listed below (``make model`` with the design of commit
+2a0f603 and the ring test of the commit after it). The errors are the largest
+over the six code pairs of a corner, and the model's onset comes from its own
+ring test after a kick.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - Peak frequency error (MHz)
+     - 7.1
+     - 7.5
+     - 8.1
+     - 9.2
+   * - Peak gain error (dB)
+     - 0.20
+     - 0.20
+     - 0.56
+     - 0.75
+   * - Loaded Q error
+     - 5.3 %
+     - 2.8 %
+     - 4.2 %
+     - 7.1 %
+   * - Onset at the chosen tuning code, model and transistors
+     - 34, 34
+     - 40, 40
+     - 31, 31
+     - 27, 27
+   * - Model onset over the tuning codes
+     - 23 to 54
+     - 32 to none
+     - 25 to none
+     - 16 to 30
+   * - Model output 1 dB compression (dBm), transistors in brackets
+     - -5.2 (-7.30)
+     - -4.5 (-6.90)
+     - -6.7 (-7.99)
+     - -6.3 (-7.97)
+
+"None" means that no DAC code reaches onset at tuning codes 16 and up at ss
+and 20 and up at ss_cold, where the model's centre frequency lies below
+1840 MHz.
 
 The model leaves out noise, the supply and its ripple, common-mode behaviour,
 the test-mode blocks (detector, comparator and kick) and the sequencer. Its
@@ -326,23 +434,24 @@ folders of the testbenches and of the model sweep.
 .. figure:: response.png
 
    Gain from the input pins into 100 ohm at each corner's back-off code,
-   extracted core, from ``make plots`` at commit d54a06c.
+   extracted core, from ``make plots`` with the design of commit 2a0f603.
 
 .. figure:: conductance.png
 
    Net tank conductance at f0 against QCODE in the core testbench at every
-   corner, extracted core, from ``make plots`` at commit d54a06c.
+   corner, extracted core, from ``make plots`` with the design of commit 2a0f603.
 
 .. figure:: compression.png
 
    Output against input power at the corner with the lowest compression point
    and its nominal back-off code, with the 1 dB point marked, extracted core,
-   from ``make plots``.
+   from ``make plots`` with the design of commit 2a0f603.
 
 .. figure:: tuning.png
 
    Centre frequency of the behavioural model against TUNE at every corner,
-   from the model sweep of ``make model``, plotted by ``make plots``.
+   at the back-off code, from the model sweep of ``make plots`` with the
+   design of commit 2a0f603.
 
 .. figure:: core_layout.png
 

@@ -273,3 +273,26 @@ stopband one. The step was left at 20 ps so that the rejection row is not
 read optimistic, and the system run stays over the 5-minute budget, at
 7.7 CPU minutes. Device evaluation bounds it, at about 1.6 ms a point for the
 whole circuit, and the search itself needs seven trials of at least 480 ns.
+
+15. Model fits and the model's ring test
+========================================
+
+The first tank fit ran Gauss-Newton on unscaled parameters (henries, farads,
+ohms and siemens in one step) and stopped far from the optimum: 1.89 ohm of
+coil loss with 2.6 mS in parallel at tt, where the known-answer tests with a
+5.3 ohm coil failed. Scaling each step by the parameter's size and an
+analytic Jacobian return the known tanks to 1e-4, and the tt fit gives
+4.96 ohm and 0.42 mS.
+
+A straight line of capacitance against tuning code left up to 15 fF at single
+codes, which put the model's peak 7 MHz from the transistors'. One weight a
+bank bit, with the fixed part set exact at the chosen tuning code, brought the
+peak error at that code to 0.1 MHz (``model`` bench at tt).
+
+The first sweep called a code oscillating when its ring was still above 1 mV
+in the late window. A 0.1 V kick leaves about 64 mV on the tank, not the
+64 uV that the limit assumed, so the model's onset read three codes low at
+every corner. The ring test now kicks with 1 mV and calls a code oscillating
+when the late ring is above the early one or above the ring just after the
+kick, and the model's onset equals the transistors' at the chosen tuning code
+at every corner (``make model``).

@@ -209,11 +209,10 @@ class ModelSession:
         self.session = Session()
         self.session.run(f"osdi {osdi}")
         self.card = card
-        self.session.load(deck(card))
 
     def set_codes(self, tune, qcode):
+        """Codes for the runs that follow, each of which loads the card."""
         self.card = self.card.with_codes(tune, qcode)
-        self.session.run(f"altermod {MODEL_NAME} tune={int(tune)} qcode={int(qcode)}")
 
     def response(self, start=1.70e9, stop=2.30e9, points=601):
         """Voltage gain from the input pins to the load."""
@@ -224,14 +223,14 @@ class ModelSession:
         pins = self.session.vector("inp") - self.session.vector("inn")
         return freq, out / pins
 
-    def ring(self, freq, kick=0.1, early=(20e-9, 40e-9), late=(80e-9, 100e-9)):
-        """Output tone amplitudes at freq in an early and a late window after
-        a kick, which leaves well under 1 mV at the output."""
+    def ring(self, freq, kick=1e-3, windows=((3e-9, 7e-9), (20e-9, 40e-9), (80e-9, 100e-9))):
+        """Output tone amplitudes at freq in windows after a kick, the first
+        just after it."""
         self.session.load(deck(self.card, kick=kick))
-        self.session.run(f"tran 10p {late[1]} 0 10p")
+        self.session.run(f"tran 10p {windows[-1][1]} 0 10p")
         time = self.session.vector("time").real
         out = self.session.vector("outp").real - self.session.vector("outn").real
-        return tone_amplitude(time, out, freq, *early), tone_amplitude(time, out, freq, *late)
+        return [tone_amplitude(time, out, freq, *window) for window in windows]
 
     def tone(self, amplitude, freq=1950e6, settle=60e-9, window=8e-9):
         """Input and output tone amplitudes at freq, after settling."""

@@ -34,14 +34,16 @@ back-off sets normal operation.
 ## 1. Results
 
 Every figure in the first two tables comes from one CI run, `make test` on a
-clean clone of commit d54a06c (`signoff run` on `signoff/ikat_qtank.toml` and
-`signoff/qtank_core.toml`, verdicts SIGNOFF OPEN and SIGNOFF PASS).
+clean clone of commit 2a0f603 (`signoff run` on `signoff/ikat_qtank.toml` and
+`signoff/qtank_core.toml`, verdicts SIGNOFF OPEN and SIGNOFF PASS). The
+datasheet (`doc/datasheet.rst`) carries the same figures with the typical
+value beside each worst one.
 The core (negative-resistance cell and tuning bank) is drawn, and every
 whole-resonator bench simulates its extraction: signoff's C-only extraction
 with its parallel fingers merged (`layout/merge_fingers.py`), plus the part of
 the followers' p-well junction that the extraction leaves out. The other blocks
 are simulated from their schematics with estimated routing in the top level,
-and no figure comes from the model. Each figure is the worst over the corners
+and only the model row comes from the model. Each figure is the worst over the corners
 tt (1.80 V, 27 C), ss (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff (1.89 V,
 -40 C), at the worst of the three back-off codes that onset-1, onset and
 onset+1 give, unless the row names fewer corners.
@@ -61,9 +63,9 @@ onset+1 give, unless the row names fewer corners.
 | Whole circuit with sequencer, rejection | at least 8 dB | 10.45 dB at tt, 10.44 dB worst | ff | extracted core |
 | Common-mode conductance at code 63 | at least 0 mS | 10.47 mS | ss_cold | extracted core |
 | Drawn core: peak offset, DRC, LVS (`signoff/qtank_core.toml`) | at most 10 MHz, 0, match | met, 0, match | every corner | extracted core |
-| Model gain against transistors | at most 1 dB | not built | | |
+| Model gain at 1950 MHz against transistors | at most 1 dB | 0.26 dB | ss_cold | model against extracted core |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL |
-| Sequencer flow: violations, setup and hold slack slow, fast | 0, 0 ns | 0; 7.25, 1.07; 13.24, 0.20 ns | ss 1.60 V 100 C, ff 1.95 V -40 C | routed |
+| Sequencer flow: violations, setup and hold slack slow, fast | 0, 0 ns | 0; 8.12, 1.04; 13.42, 0.21 ns | ss 1.60 V 100 C, ff 1.95 V -40 C | routed |
 | Stretch: rejection at 2110 MHz | at least 12 dB | 10.12 dB, missed | tt | extracted core |
 | Stretch: noise figure | at most 10 dB | 13.80 dB, missed | ss | extracted core |
 
@@ -81,9 +83,14 @@ The same run gave these working figures.
 | Noise figure (dB) | 11.33 | 13.80 | 10.34 | 8.60 |
 | Peak cell conductance over the tank loss (core bench) | 1.29 | 1.18 | 1.22 | 1.42 |
 
-The open rows and parts are listed in `signoff/pending`, which `make test`
+The open rows and budgets are listed in `signoff/pending`, which `make test`
 prints. The compression row is missed by 0.9 to 2.0 dB at every corner, and
-its attempts are recorded in `doc/failures.rst`, section 9. The drawn core
+its three attempts and their analysis are recorded in `doc/failures.rst`,
+section 9; its best figure is -6.90 dBm at ss and its worst -7.99 dBm at
+ss_cold. All three planted faults were caught in the same run: the sequencer
+that keeps its bit (sequencer bench), the gm stage's coupling MIMs at a
+hundredth (gain), and the DAC's bit-4 source drawn at the size of bit 5
+(`core_monotonic`, a step that does not fall at three of the four corners). The drawn core
 (`doc/core_layout.png`, 48 241 um2) passes DRC in the kit's KLayout deck and in
 Magic, matches its schematic in LVS, and the layout fault (one bank unit left
 out of the array) fails LVS as it should.
@@ -104,23 +111,29 @@ of the three back-off codes.
 | ss_cold | 190 / 278 mV | 4.47 / 2.83 | 0.51 / 0.32 | 17.3 / 18.5 | 0.086 / 0.094 | -11.9 / -7.1 |
 | ff | 156 / 283 mV | 3.56 / 2.88 | 0.50 / 0.32 | 21.2 / 20.1 | 0.086 / 0.082 | -12.7 / -6.9 |
 
-One system transient at tt (whole circuit with the sequencer in d_cosim,
-9 us, drawn core) took 17.8 CPU minutes on one thread (`signoff sim` at commit
-d54a06c, beside a CI run on the same 8-core machine), against 5 minutes
-planned. The CI run of commit d54a06c took 53.9 minutes of wall time on
-8 cores from the start of `.ci/run` to its end, with the crossing runs beside
-it for its first 40 minutes. The CI run of commit bc298b7, alone on the
-machine, took 51.7 minutes and ended SIGNOFF FAIL on the common-mode row,
-which the buffer's gate resistors then mended (`doc/failures.rst`, section
-13). Both are over the 30 minutes aimed at, and `signoff/pending` lists the
-ten system runs as the cause.
+`signoff run --release` on commit 2a0f603 (outside CI, 36.5 minutes for both
+configurations beside the plot runs) ended SIGNOFF FAIL on
+`signoff/ikat_qtank.toml`, because a release takes no open row and the
+compression row is open, and SIGNOFF PASS on `signoff/qtank_core.toml`.
+
+The CI run of commit 2a0f603 took 28.5 minutes (1712 s) of wall time on
+8 cores from the start of `.ci/run` to its end, alone on the machine, within
+the 30 minutes aimed at. One system transient at tt (whole circuit with the
+sequencer in d_cosim, 5.66 us, drawn core) took 7.7 CPU minutes on one thread
+(`signoff sim` with the design of that commit, beside two other single-thread
+runs), against 5 minutes planned; `signoff/pending` keeps that budget open
+with its three attempts (`doc/failures.rst`, section 14). Before the listen
+was cut from 48 to 24 cycles, the system run took 17.8 CPU minutes and CI
+51.7 minutes (commit bc298b7, alone) and 53.9 minutes (commit d54a06c).
 
 Three crossing corners were run outside CI (`make crossings`, `make sequence`,
 `benches/crossings.toml`) on commit d54a06c with the drawn core, except the
 response and core rows, which come from commit aacfef7 before the buffer's gate
-resistors were added (their onsets then read 2 codes lower at 85 C): ff at
-1.71 V and 85 C with low passives, ff at 1.89 V and -40 C with high passives,
-and ss at 1.71 V and 85 C with low passives.
+resistors were added (their onsets then read 2 codes lower at 85 C), and
+except the system rows at the two 85 C crossings, which were run with the
+24-cycle listen of commit 2a0f603 (`signoff sim` of `system`): ff at 1.71 V
+and 85 C with low passives, ff at 1.89 V and -40 C with high passives, and ss
+at 1.71 V and 85 C with low passives.
 
 | Figure | ff, 1.71 V, 85 C | ff, high passives | ss, low passives |
 |---|---|---|---|
@@ -132,12 +145,13 @@ and ss at 1.71 V and 85 C with low passives.
 | Output 1 dB compression (dBm) | -7.23, missed | -7.58, missed | -6.87, missed |
 | Supply rejection, worst of 8 samples (dB) | 85.6 | 83.8 | 81.0 |
 | Common-mode conductance at code 63 (mS) | 26.1 | 14.4 | 19.4 |
-| System: searched onset, rejection, ring-down | not run | 24, 10.33 dB, 27.4 dB | not run |
+| System: searched onset, rejection, ring-down | 45, 11.24 dB, 24.7 dB | 24, 10.33 dB, 27.4 dB | 53, 11.86 dB, 22.8 dB |
 
-At ss with low passives the onset lies at code 52, so with one LSB of search
-error it reaches 53, three codes below the top of the sequencer window rather
-than four, and one mismatch sample reaches 54. The tuning codes stay between 6
-and 26 of 31 everywhere.
+At ss with low passives the onset lies at code 52 and the search reads 53,
+three codes below the top of the sequencer window, and one mismatch sample of
+the supply bench reaches 54. Every row judged at the crossings is met there
+except compression, which is listed with its own row. The tuning codes stay
+between 6 and 26 of 31 everywhere.
 
 The search was also run at one end of the temperature range and the latched
 code operated at the other (`make sequence`, commit d54a06c, ss at 1.71 V):
@@ -150,14 +164,45 @@ code operated at the other (`make sequence`, commit d54a06c, ss at 1.71 V):
 Neither order oscillates, but the loaded Q leaves the 18 to 30 window both
 ways, so the search must run at every power-up and after a temperature change.
 
-The curves below come from `make plots` (`doc/plots.py`, generated files) at
-commit d54a06c, which runs the response and core benches at every corner on
-the extracted core. The layout picture comes from `make layout`
-(`layout/plot_core.py`).
+The Verilog-A model (`model/qtank.va`, datasheet section 5) takes its
+parameters from block simulations at each corner in the `model` bench and
+agrees with the transistors at 1950 MHz within 0.006 dB at tt, 0.000 dB at ss,
+0.26 dB at ss_cold and 0.03 dB at ff (CI run of commit 2a0f603). `make model`
+carried it over all 32 tuning codes and 64 DAC codes at every corner and
+compared six code pairs a corner that no bench visits with transistor AC runs
+(`benches/model_sweep.py`, the design of commit 2a0f603 with the ring test of
+the following commit).
+
+| Figure | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| Largest peak frequency error over the six pairs (MHz) | 7.1 | 7.5 | 8.1 | 9.2 |
+| Largest peak gain error (dB) | 0.20 | 0.20 | 0.56 | 0.75 |
+| Largest loaded Q error | 5.3 % | 2.8 % | 4.2 % | 7.1 % |
+| Onset at the chosen tuning code, model and transistors | 34, 34 | 40, 40 | 31, 31 | 27, 27 |
+| Model onset over the 32 tuning codes | 23 to 54 | 32 to none | 25 to none | 16 to 30 |
+| Model f0 over the tuning codes at the back-off code (MHz) | 1796 to 2127 | 1700 to 2027 | 1701 to 2030 | 1906 to 2241 |
+| Model output 1 dB compression (dBm), transistors in brackets | -5.2 (-7.30) | -4.5 (-6.90) | -6.7 (-7.99) | -6.3 (-7.97) |
+
+The largest errors lie at tuning codes far from the chosen one, where the
+bank's capacitance and loss depart from one weight a bit by up to 12 fF. "None"
+means that no DAC code reaches onset at the low end of the tuning range (codes
+16 and up at ss, 20 and up at ss_cold, where the model's centre frequency lies
+below 1840 MHz), so the sequencer would set ERROR there. The model's
+compression comes from the cell alone and reads 1.1 to 2.4 dB above the
+transistors, whose gm stage and buffer also compress.
+
+The curves below come from `make plots` (`doc/plots.py`, generated files) with
+the design of commit 2a0f603, which runs the response, core and compression
+benches at every corner on the extracted core and the model sweep. The layout
+picture comes from `make layout` (`layout/plot_core.py`).
 
 ![Response at the back-off code](doc/response.png)
 
 ![Net tank conductance against DAC code](doc/conductance.png)
+
+![Compression at the worst corner](doc/compression.png)
+
+![Model centre frequency against tuning code](doc/tuning.png)
 
 ![Drawn core](doc/core_layout.png)
 
