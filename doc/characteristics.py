@@ -153,7 +153,7 @@ def parse_values(path, lines):
 def read_report(folder):
     path = folder / "report.json"
     if not path.is_file():
-        return None
+        raise InputError(f"{path} is missing")
     try:
         with open(path) as handle:
             report = json.load(handle)
@@ -189,14 +189,22 @@ def limit_text(row):
     return f"at most {quantity(row['max'], unit)}"
 
 
-def margin(row, value):
-    """Distance inside the limit, negative outside it."""
-    room = []
-    if "min" in row:
-        room.append(value - row["min"])
-    if "max" in row:
-        room.append(row["max"] - value)
-    return min(room)
+def verdict(report, name, stretch):
+    """Worst value and whether signoff found the row missed, from its own
+    report; None where the row has no figure."""
+    worst = report["figures"].get(f"spec.{name}")
+    if worst is None:
+        return None
+    if stretch:
+        notes = [note for note in report["checks"].get("spec", {}).get("notes", [])
+                 if note.startswith(f"stretch row {name},")]
+        if len(notes) != 1:
+            raise InputError(f"report.json has no single note on stretch row {name}")
+        return worst, notes[0].startswith(f"stretch row {name}, missed")
+    items = [item for item in report["checks"].get("spec", {}).get("items", []) if item.get("name") == name]
+    if len(items) != 1 or items[0].get("status") not in ("pass", "fail"):
+        raise InputError(f"report.json has no single pass or fail item for row {name}")
+    return worst, items[0]["status"] == "fail"
 
 
 def parameter(row, all_corners):
@@ -226,41 +234,24 @@ def typical(entries, unit):
     return f"{number(samples[0])} to {quantity(samples[-1], unit)}"
 
 
-def characteristic(row, entries, run, all_corners):
-    """Cells of one table row, and the worst value with whether it misses the
-    limit, or None for a row with no value."""
+def characteristic(row, entries, run, all_corners, outcome):
+    """Cells of one table row, with the worst value and verdict that signoff
+    gave and the corners where values.csv holds that value."""
     bench = row["figure"].split(".")[0]
     cells = [parameter(row, all_corners), limit_text(row)]
-    if not entries:
+    if outcome is None:
         cells += ["not measured", "not measured", ""]
-        return cells + [VIEWS[bench], run], None
+        return cells + [VIEWS[bench], run]
 
-    unit = entries[0][2] or row.get("unit", "")
-    least = min(margin(row, value) for _, value, _ in entries)
-    worst = [(where, value) for where, value, _ in entries if margin(row, value) == least]
-    missed = least < 0
-    worst_text = quantity(worst[0][1], unit) + (", missed" if missed else "")
-    where = OWN_CORNERS.get(bench) or ", ".join(where for where, _ in worst)
+    worst, missed = outcome
+    unit = entries[0][2] if entries and entries[0][2] else row.get("unit", "")
+    corners = [where for where, value, _ in entries if math.isclose(value, worst, rel_tol=1e-4, abs_tol=1e-9)]
+    if not corners:
+        raise InputError(f"row {row['name']}: values.csv holds no value {worst:g}, the worst in report.json")
+    worst_text = quantity(worst, unit) + (", missed" if missed else "")
+    where = OWN_CORNERS.get(bench) or ", ".join(corners)
     cells += [typical(entries, unit), worst_text, where, VIEWS[bench], run]
-    return cells, (worst[0][1], missed)
-
-
-def check_against_report(report, row, outcome):
-    """The worst value and the verdict must be those that signoff gave."""
-    name = row["name"]
-    figure = report["figures"].get(f"spec.{name}")
-    if outcome is not None and figure is not None:
-        if not math.isclose(outcome[0], figure, rel_tol=1e-4, abs_tol=1e-9):
-            raise InputError(f"row {name}: worst value {outcome[0]:g} in values.csv, {figure:g} in report.json")
-    if row.get("stretch"):
-        return
-    items = {item.get("name"): item for item in report["checks"].get("spec", {}).get("items", [])}
-    status = items.get(name, {}).get("status")
-    failed = outcome is None or outcome[1]
-    if status == "pass" and failed:
-        raise InputError(f"row {name}: report.json passes it, values.csv does not meet the limit")
-    if status == "fail" and not failed:
-        raise InputError(f"row {name}: report.json fails it, values.csv meets the limit")
+    return cells
 
 
 # ----------------------------------------------------------------------------
@@ -294,9 +285,8 @@ def render(folder, run, limits_path):
 
     binding, stretch = [], []
     for row in rows:
-        cells, outcome = characteristic(row, values.get(row["name"], []), run, names)
-        if report is not None:
-            check_against_report(report, row, outcome)
+        outcome = verdict(report, row["name"], row.get("stretch", False))
+        cells = characteristic(row, values.get(row["name"], []), run, names, outcome)
         (stretch if row.get("stretch") else binding).append(cells)
 
     lines = [f".. Generated by doc/characteristics.py from {folder}. Run: {run}.", ""]

@@ -277,11 +277,16 @@ class Tank:
     def driven(self, qcode, tune, nodes, drive=0.0, amplitude=0.0, settle=22e-9, periods=16):
         """Phasors at F_PASS of the given nodes from one fresh transient, with
         a current of peak drive pushed into TP and out of TN, or with
-        amplitude at the input source. The window starts after settle."""
+        amplitude at the input source. The window starts after settle. The
+        circuit saves only those nodes until the next fresh load."""
         probe = f"IDRIVE xdut.tn xdut.tp dc 0 sin(0 {drive} {F_PASS})\n" if drive else ""
+        options = dict(self.options)
         self.options["extra"] = probe + ".save " + " ".join(f"v({node})" for node in nodes)
         window = periods / F_PASS
-        self.fresh(qcode, tune, amplitude)
+        try:
+            self.fresh(qcode, tune, amplitude)
+        finally:
+            self.options = options
         self.session.run(f"tran 5p {settle + window} 0 5p")
         self.runs += 1
         time = self.session.vector("time").real

@@ -368,10 +368,9 @@ def fit(corner, tank, codes):
     values |= {f"g{power}": value for power, value in enumerate(g_terms, start=1)}
     values |= {f"c{power}": value for power, value in enumerate(c_terms, start=1)}
     # the tank saves every node again
-    tank.options.pop("extra", None)
     tank.fresh(backoff, tune)
 
     details = {"c_residual": c_residual, "g_bank_residual": g_bank_residual, "g_residual": g_residual, "a_loaded": buffer["a_loaded"],
-               "g_cell_backoff": g_cell[backoff], "fit_c_tune": coil["c"],
+               "g_cell_backoff": g_cell[backoff],
                "transistor_freq": freq, "transistor_gain": gain}
     return Card(values), details

@@ -67,6 +67,7 @@ def test_worst_in_either_order(tmp_path):
     lines = (CASES / "run" / "spec" / "values.csv").read_text().splitlines()
     (tmp_path / "spec").mkdir()
     (tmp_path / "spec" / "values.csv").write_text("\n".join([lines[0]] + lines[:0:-1]) + "\n")
+    shutil.copy(CASES / "run" / "report.json", tmp_path)
     assert tables(generate(tmp_path).stdout) == tables(generate(CASES / "run").stdout)
 
 
@@ -110,15 +111,23 @@ def test_garbled_value():
     assert result.stdout == ""
 
 
-def test_report_that_disagrees(tmp_path):
+def test_missing_report(tmp_path):
+    (tmp_path / "spec").mkdir()
+    shutil.copy(CASES / "run" / "spec" / "values.csv", tmp_path / "spec")
+    result = generate(tmp_path)
+    assert result.returncode != 0
+    assert "report.json is missing" in result.stderr
+
+
+def test_worst_value_absent_from_values(tmp_path):
     folder = tmp_path / "run"
     shutil.copytree(CASES / "run", folder)
     report = json.loads((folder / "report.json").read_text())
-    report["checks"]["spec"]["items"][1]["status"] = "pass"
+    report["figures"]["spec.gain"] = 6.5
     (folder / "report.json").write_text(json.dumps(report))
     result = generate(folder)
     assert result.returncode != 0
-    assert "noise_figure" in result.stderr
+    assert "gain" in result.stderr
 
 
 @pytest.mark.parametrize("text", ["row,where,value\ngain,tt,8.7\n", "row,where,value,unit,netlist\ngain,tt,8.7\n"])
