@@ -119,8 +119,9 @@ compression row is open, and SIGNOFF PASS on `signoff/qtank_core.toml`.
 The CI run of commit 2a0f603 took 28.5 minutes (1712 s) of wall time on
 8 cores from the start of `.ci/run` to its end, alone on the machine, within
 the 30 minutes aimed at. The CI run of commit 1bf11a3, which changed the model
-sweep's ring test and the documents, took 25.0 minutes (1499 s) alone and gave
-the same verdicts and figures. One system transient at tt (whole circuit with the
+sweep's ring test and the documents, took 25.0 minutes (1499 s) alone, and
+that of commit d3a492f, which takes the datasheet's verdicts from signoff's
+report, 23.5 minutes (1409 s); both gave the same verdicts and figures. One system transient at tt (whole circuit with the
 sequencer in d_cosim, 5.66 us, drawn core) took 7.7 CPU minutes on one thread
 (`signoff sim` with the design of that commit, beside two other single-thread
 runs), against 5 minutes planned; `signoff/pending` keeps that budget open
