@@ -3,8 +3,8 @@
 # ============================================================================
 """Magic writes one device a finger. Fingers with the same model, width,
 length and nets (drain and source in either order) become one instance with
-m = k and the mean of their junction terms, so the totals are unchanged and
-ngspice evaluates one device in place of k."""
+m = k, mult = k and the mean of their junction terms, so the totals are
+unchanged and ngspice evaluates one device in place of k."""
 
 import re
 import sys
@@ -56,8 +56,11 @@ def merge(lines):
     for (model, drain, gate, source, body, width, length), fingers in groups.items():
         count = len(fingers)
         terms = " ".join(f"{term}={sum(v.get(term, 0.0) for _, v in fingers) / count:.6g}" for term in TERMS)
+
+        # The k copies made by m share one mismatch draw. The kit divides that
+        # draw by sqrt(l w mult), so mult = k gives the sigma of the whole width.
         merged.append(f"{fingers[0][0]} {drain} {gate} {source} {body} {model} {terms} "
-                      f"w={width:.6g} l={length:.6g} m={count}")
+                      f"w={width:.6g} l={length:.6g} m={count} mult={count}")
 
     # devices go just after the subcircuit line, ahead of the capacitors
     start = next(index for index, line in enumerate(rest) if line.lower().startswith(".subckt"))
