@@ -260,3 +260,19 @@ extracted, unless a row names another run.
        codes 6 to 26.
      - ``response`` and ``stability`` benches on the extracted core at every
        corner; ``make crossings``
+   * - R25
+     - The finger merge wrote m = k alone, so each merged device took one
+       mismatch draw with the sigma of a single finger, 8.9 times too large
+       for the sinks (80 fingers) and 4.9 times for the followers (24).
+     - low
+     - Each merged device carries mult = k beside m = k. The kit's nfet_01v8
+       and pfet_01v8 use mult only in their mismatch term, which is divided
+       by sqrt(l w mult), so the nominal figures are unchanged.
+     - ``supply`` bench at tt, mismatch sample 1 (``signoff sim
+       signoff/ikat_qtank.toml supply --corner tt --samples 2``). The merge
+       of commit c207ce8 gives a supply rejection of 92.04 dB with onset 34
+       and back-off 16, the merge of commit ba8a834 (m = k alone) 92.45 dB,
+       35 and 17, and the unmerged extraction 88.70 dB, 33 and 16. Without
+       mismatch both netlists give 116.43 dB, onset 34 and back-off 16. Over
+       8 samples the onset spans codes 33 to 35 merged and unmerged, and 33
+       to 36 with m = k alone.

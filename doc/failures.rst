@@ -215,7 +215,7 @@ schematic), and the ``compression`` bench at ff did not finish within its
 20 minutes on a machine loaded with other runs. Magic's own merging writes summed junction areas next to M = k,
 which SPICE multiplies again, and left the tt tank 45 MHz low at tuning code
 0. The core is now simulated from signoff's extraction with identical fingers merged by
-``layout/merge_fingers.py`` (32 devices, m = k, mean junction terms), whose
+``layout/merge_fingers.py`` (32 devices, m = k and mult = k, mean junction terms), whose
 ``core`` bench figures at tt equal those of the unmerged netlist to five
 digits.
 
