@@ -13,7 +13,6 @@ from qtank import bench, measure, model, search
 
 TOP_TUNE   = 2 ** bench.TUNE_BITS - 1
 SPAN       = (1.50e9, 2.60e9, 221)
-AMPLITUDES = 0.008 * 10 ** (np.arange(0, 36, 2) / 20)   # V peak differential at the source
 
 
 def spot_codes(codes):
@@ -107,11 +106,7 @@ def run(corner):
 
     # compression through the model at the back-off code
     session.set_codes(codes.tune, codes.backoff)
-    pin, pout = [], []
-    for amplitude in AMPLITUDES:
-        into, out = session.tone(amplitude)
-        pin.append(measure.dbm(into, bench.LOAD_OHM))
-        pout.append(measure.dbm(out, bench.LOAD_OHM))
+    pin, pout = bench.compression_sweep(session.tone)
     table(corner.folder / "compression.csv", ["pin_dbm", "pout_dbm"], [list(pair) for pair in zip(pin, pout)])
     bench.figure("model_op1db_dbm", measure.compression_point(pin, pout))
 

@@ -22,6 +22,9 @@ module qtank(inp, inn, outp, outn);
     parameter real c_in = 0.0   from [0:inf);
     parameter real gm   = 10e-3 from [0:inf);
 
+    // relative fall of gm per V^2 of peak input voltage
+    parameter real k_gm = 0.0   from [0:inf);
+
     // --- Tank -----------------------------------------------------------------
     parameter real l       = 3e-9    from (0:inf);
     parameter real r_coil  = 5.0     from [0:inf);
@@ -55,8 +58,12 @@ module qtank(inp, inn, outp, outn);
     parameter real a_open = 0.7  from [0:inf);
     parameter real r_out  = 10.0 from (0:inf);
 
+    // relative fall of a_open per V^2 of peak tank swing
+    parameter real k_buffer = 0.0 from [0:inf);
+
     integer b0, b1, b2, b3, b4;
     real x, g_cell, c_bank, g_bank, c_total, v, v_in;
+    real i_gm, v_follow;
 
     analog begin
         x       = qcode / 63.0;
@@ -73,19 +80,23 @@ module qtank(inp, inn, outp, outn);
         v    = V(tank);
         v_in = V(inp, inn);
 
+        // Each stage's fundamental falls as 1 - k A^2 with its own peak input
+        // A, which is what u / (1 + 4/3 k u^2) gives for a sine u.
+        i_gm     = gm * v_in / (1.0 + 4.0 / 3.0 * k_gm * v_in * v_in);
+        v_follow = a_open * v / (1.0 + 4.0 / 3.0 * k_buffer * v * v);
+
         // input stage
         I(inp, inn) <+ g_in * v_in + c_in * ddt(v_in);
-        I(tank)     <+ -gm * v_in;
+        I(tank)     <+ -i_gm;
 
         // tank: coil with its series loss, bank and fixed capacitance with their loss
         V(coil) <+ l * ddt(I(coil)) + r_coil * I(coil);
         I(tank) <+ c_total * ddt(v) + (g_par + g_bank) * v;
 
-        // The cell's conductance falls as 1 - k A^2 with the peak swing A,
-        // which is what v / (1 + 4/3 k v^2) gives at the fundamental.
+        // cell, falling with the peak tank swing
         I(tank) <+ -g_cell * v / (1.0 + 4.0 / 3.0 * k_large * v * v);
 
         // buffer, as an open-circuit gain behind its output resistance
-        I(outp, outn) <+ (V(outp, outn) - a_open * v) / r_out;
+        I(outp, outn) <+ (V(outp, outn) - v_follow) / r_out;
     end
 endmodule

@@ -30,6 +30,14 @@ DRIVER_OHM    = 200           # output resistance of the logic that drives the p
 WELL_FARAD    = 64e-15        # p-well junction a follower source, beyond the extracted area term
 SWEEP         = (1.50e9, 2.60e9, 221)
 
+# compression sweep
+FIRST_AMPLITUDE = 0.008       # V peak differential at the source
+STEP_DB         = 3.0
+LAST_AMPLITUDE  = 1.2
+STOP_AFTER_DB   = 1.6         # compression at which the sweep may end
+TONE_SETTLE     = 22e-9       # about six tank time constants
+TONE_WINDOW     = 8e-9
+
 # sequencer rule, read from the RTL so that benches and logic share it
 _RTL = (ROOT / "rtl" / "qtank_seq.sv").read_text()
 
@@ -293,6 +301,19 @@ class Tank:
         return {node: measure.tone_phasor(time, self.session.vector(node).real, F_PASS, settle, settle + window)
                 for node in nodes}
 
+    def tone(self, qcode, tune, amplitude):
+        """Peak differential tone at F_PASS at the input pins and the load,
+        from one fresh transient with amplitude at the source."""
+        self.fresh(qcode, tune, amplitude)
+        self.session.run(f"tran 5p {TONE_SETTLE + TONE_WINDOW} 0 5p")
+        self.runs += 1
+        time = self.session.vector("time").real
+        out = self.session.vector("outp").real - self.session.vector("outn").real
+        pins = self.session.vector("inp").real - self.session.vector("inn").real
+        span = (TONE_SETTLE, TONE_SETTLE + TONE_WINDOW)
+        return (measure.tone_amplitude(time, pins, F_PASS, *span),
+                measure.tone_amplitude(time, out, F_PASS, *span))
+
     # searches
 
     def peak(self, qcode, tune):
@@ -332,6 +353,28 @@ class Tank:
             raise BenchError(f"onset {onset}: the sequencer would set ERROR for searched codes {failing}")
         return Codes(tune=tune, onset=onset, backoff=backoff_code(onset),
                      neighbours=[backoff_code(code) for code in neighbours])
+
+
+# ----------------------------------------------------------------------------
+#  Compression sweep
+# ----------------------------------------------------------------------------
+
+def compression_sweep(tone):
+    """Input and output power in dBm into LOAD_OHM at source amplitudes
+    rising in STEP_DB steps, until the gain has fallen STOP_AFTER_DB. tone
+    takes a source amplitude and returns the peak differential amplitudes
+    at the input pins and the load."""
+    pin, pout = [], []
+    amplitude = FIRST_AMPLITUDE
+    while amplitude <= LAST_AMPLITUDE:
+        into, out = tone(amplitude)
+        pin.append(measure.dbm(into, LOAD_OHM))
+        pout.append(measure.dbm(out, LOAD_OHM))
+        small = pout[0] - pin[0]
+        if len(pin) > 3 and small - (pout[-1] - pin[-1]) > STOP_AFTER_DB:
+            break
+        amplitude *= 10 ** (STEP_DB / 20)
+    return pin, pout
 
 
 # ----------------------------------------------------------------------------

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import bench
-from .measure import MeasurementError, tone_amplitude
+from .measure import MeasurementError, tone_amplitude, tone_phasor
 from .ngspice import Session
 
 ROOT       = Path(__file__).resolve().parents[2]
@@ -20,10 +20,11 @@ CELL_ORDER = 5                # conductance polynomial in qcode / 63
 CAP_ORDER  = 3                # capacitance polynomial in qcode / 63
 
 # order of the parameters on the card, as model/qtank.va declares them
-PARAMETERS = ("tune", "qcode", "g_in", "c_in", "gm", "l", "r_coil", "c_fixed",
+PARAMETERS = ("tune", "qcode", "g_in", "c_in", "gm", "k_gm", "l", "r_coil", "c_fixed",
               "c_bit0", "c_bit1", "c_bit2", "c_bit3", "c_bit4", "g_par",
               "g_bit0", "g_bit1", "g_bit2", "g_bit3", "g_bit4",
-              "g1", "g2", "g3", "g4", "g5", "c1", "c2", "c3", "k_large", "a_open", "r_out")
+              "g1", "g2", "g3", "g4", "g5", "c1", "c2", "c3", "k_large", "a_open", "r_out",
+              "k_buffer")
 
 
 # ----------------------------------------------------------------------------
@@ -171,6 +172,66 @@ def code_polynomial_value(coefficients, code, top=TOP_QCODE):
     return sum(value * x ** power for power, value in enumerate(coefficients, start=1))
 
 
+def stage_fall(k, amplitude):
+    """Fundamental of u / (1 + 4/3 k u^2) for a sine u of this peak
+    amplitude, over the fundamental of u: 1 - k A^2 at small A, and
+    2 / (s (1 + s)) with s = sqrt(1 + 4/3 k A^2) exactly."""
+    x = 4.0 / 3.0 * k * amplitude * amplitude
+    if x <= -1.0:
+        raise MeasurementError(f"no fundamental for k {k:.4g} at {amplitude:.4g} V")
+    root = math.sqrt(1.0 + x)
+    return 2.0 / (root * (1.0 + root))
+
+
+def _stage_fall_slope(k, amplitude):
+    """Derivative of stage_fall in k."""
+    square = 4.0 / 3.0 * amplitude * amplitude
+    root = math.sqrt(1.0 + k * square)
+    return -square * (1.0 + 2.0 * root) / (root ** 3 * (1.0 + root) ** 2)
+
+
+def third_order_fit(amplitudes, gains, iterations=50):
+    """The k of a stage whose gain falls as the model's u / (1 + 4/3 k u^2)
+    does, by least squares on the gain at each amplitude relative to the
+    first, small-signal one. Returns k and the largest residual of the
+    relative gain."""
+    try:
+        level = np.asarray(amplitudes, dtype=float)
+        gain = np.asarray(gains, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"third_order_fit needs numbers: {error}") from error
+    if level.ndim != 1 or level.size < 2 or gain.shape != level.shape:
+        raise MeasurementError("third_order_fit needs at least 2 amplitudes with one gain each")
+    if not (np.all(np.isfinite(level)) and np.all(np.isfinite(gain))):
+        raise MeasurementError("third_order_fit needs finite amplitudes and gains")
+    if level[0] <= 0 or np.any(np.diff(level) <= 0) or np.any(gain <= 0):
+        raise MeasurementError("third_order_fit needs positive gains on rising positive amplitudes")
+    ratio = gain[1:] / gain[0]
+
+    # start from the small-signal law 1 - k (A^2 - A0^2)
+    spread = level[1:] ** 2 - level[0] ** 2
+    k = float(np.dot(1.0 - ratio, spread) / np.dot(spread, spread))
+    if k <= 0:
+        raise MeasurementError(f"the gain rises with amplitude (k {k:.4g} per V^2), "
+                               "which the model's compression cannot hold")
+
+    def relative(value):
+        reference = stage_fall(value, level[0])
+        falls = np.array([stage_fall(value, amplitude) for amplitude in level[1:]])
+        slopes = np.array([_stage_fall_slope(value, amplitude) for amplitude in level[1:]])
+        return falls / reference, (slopes - falls * _stage_fall_slope(value, level[0]) / reference) / reference
+
+    for _ in range(iterations):
+        value, slope = relative(k)
+        update = -float(np.dot(slope, value - ratio) / np.dot(slope, slope))
+        k = max(k + update, k / 4)
+        if abs(update) < 1e-9 * k:
+            break
+    else:
+        raise MeasurementError(f"third_order_fit did not settle in {iterations} steps")
+    return k, float(np.max(np.abs(relative(k)[0] - ratio)))
+
+
 # ----------------------------------------------------------------------------
 #  Model runs
 # ----------------------------------------------------------------------------
@@ -232,8 +293,9 @@ class ModelSession:
         out = self.session.vector("outp").real - self.session.vector("outn").real
         return [tone_amplitude(time, out, freq, *window) for window in windows]
 
-    def tone(self, amplitude, freq=1950e6, settle=60e-9, window=8e-9):
-        """Input and output tone amplitudes at freq, after settling."""
+    def tone(self, amplitude, freq=bench.F_PASS, settle=bench.TONE_SETTLE, window=bench.TONE_WINDOW):
+        """Input and output tone amplitudes at freq, after settling as the
+        transistor sweep does."""
         self.session.load(deck(self.card, amplitude=amplitude, freq=freq))
         self.session.run(f"tran 5p {settle + window} 0 5p")
         time = self.session.vector("time").real
@@ -247,24 +309,64 @@ class ModelSession:
 #  Parameters from the transistor blocks
 # ----------------------------------------------------------------------------
 
-SMALL_SWING = 0.02            # V peak differential across the tank
-LARGE_SWING = 0.30            # near the swing of the 1 dB point
-TANK_SPAN   = (1.70e9, 2.30e9, 61)
-OPEN_OHM    = 1e6
+SMALL_SWING   = 0.02          # V peak differential across the tank
+LARGE_SWING   = 0.30          # near the swing of the 1 dB point
+STAGE_SWINGS  = (SMALL_SWING, LARGE_SWING / 2, LARGE_SWING)
+TANK_SPAN     = (1.70e9, 2.30e9, 61)
+OPEN_OHM      = 1e6
+BLOCK_SETTLE  = 6e-9
+BLOCK_PERIODS = 16
 
 
-def gm_stage(session, corner):
-    """Short-circuit transconductance into the tank pins and differential
-    input admittance of the gm stage at F_PASS, its tank pins held at VDD."""
-    body = f"""VINP sp 0 dc 0 ac 0.5
-VINN sn 0 dc 0 ac 0.5 180
+def _sines(amplitude, level=0.0):
+    """Source waves of a differential tone about a DC level, none at zero
+    amplitude so that the AC decks stay plain."""
+    if not amplitude:
+        return "", ""
+    wave = f"sin({level} {amplitude / 2} {bench.F_PASS}"
+    return f" {wave})", f" {wave} 0 0 180)"
+
+
+def _gm_body(amplitude=0.0):
+    plus, minus = _sines(amplitude)
+    return f"""VINP sp 0 dc 0 ac 0.5{plus}
+VINN sn 0 dc 0 ac 0.5 180{minus}
 RSP  sp inp {bench.SOURCE_OHM / 2}
 RSN  sn inn {bench.SOURCE_OHM / 2}
 VTP  vdd tp dc 0
 VTN  vdd tn dc 0
 XGM  inp inn tp tn nbias vdd 0 qtank_gm
 """
-    session.load(bench.block_deck(corner, "gm stage block", body))
+
+
+def _buffer_body(vdd, amplitude=0.0):
+    plus, minus = _sines(amplitude, vdd)
+    return f"""VBP  bp 0 dc {vdd} ac 0.5{plus}
+VBN  bn 0 dc {vdd} ac 0.5 180{minus}
+RBP  bp tp {bench.SOURCE_OHM / 2}
+RBN  bn tn {bench.SOURCE_OHM / 2}
+XBUF tp tn outp outn nbias vdd 0 qtank_buffer
+RLD  outp outn {bench.LOAD_OHM}
+"""
+
+
+def _block_tones(session, pairs):
+    """Phasors at F_PASS of differential pairs of vectors, each pair
+    (plus, minus), from one transient of the loaded block."""
+    window = BLOCK_PERIODS / bench.F_PASS
+
+    # one period more than the window, as the last step may fall short of the stop time
+    session.run(f"tran 5p {BLOCK_SETTLE + window + 1 / bench.F_PASS} 0 5p")
+    time = session.vector("time").real
+    return [tone_phasor(time, session.vector(plus).real - session.vector(minus).real,
+                        bench.F_PASS, BLOCK_SETTLE, BLOCK_SETTLE + window)
+            for plus, minus in pairs]
+
+
+def gm_stage(session, corner):
+    """Short-circuit transconductance into the tank pins and differential
+    input admittance of the gm stage at F_PASS, its tank pins held at VDD."""
+    session.load(bench.block_deck(corner, "gm stage block", _gm_body()))
     session.run(f"ac lin 1 {bench.F_PASS} {bench.F_PASS}")
     vin = session.vector("inp")[0] - session.vector("inn")[0]
     # ngspice counts a source's current from its plus node through it
@@ -280,15 +382,7 @@ XGM  inp inn tp tn nbias vdd 0 qtank_gm
 def buffer_stage(session, corner):
     """Buffer gain at F_PASS into the 100 ohm load and open, driven at its
     input pins from a source at the tank's DC level."""
-    vdd = corner.vdd
-    body = f"""VBP  bp 0 dc {vdd} ac 0.5
-VBN  bn 0 dc {vdd} ac 0.5 180
-RBP  bp tp {bench.SOURCE_OHM / 2}
-RBN  bn tn {bench.SOURCE_OHM / 2}
-XBUF tp tn outp outn nbias vdd 0 qtank_buffer
-RLD  outp outn {bench.LOAD_OHM}
-"""
-    session.load(bench.block_deck(corner, "buffer block", body))
+    session.load(bench.block_deck(corner, "buffer block", _buffer_body(corner.vdd)))
     gains = []
     for load in (bench.LOAD_OHM, OPEN_OHM):
         session.run(f"alter RLD = {load}")
@@ -302,13 +396,46 @@ RLD  outp outn {bench.LOAD_OHM}
     return {"a_open": unloaded, "r_out": bench.LOAD_OHM * (unloaded / loaded - 1), "a_loaded": loaded}
 
 
+def gm_stage_swing(session, corner, amplitudes):
+    """Peak differential input at the gm stage's pins and its
+    transconductance at F_PASS, one fresh transient for each source
+    amplitude, tank pins held at VDD."""
+    pins, transconductance = [], []
+    for amplitude in amplitudes:
+        body = _gm_body(amplitude) + ".save v(inp) v(inn) i(vtp) i(vtn)\n"
+        session.load(bench.block_deck(corner, "gm stage block", body))
+        vin, drawn = _block_tones(session, (("inp", "inn"), ("i(vtp)", "i(vtn)")))
+        if abs(vin) <= 0:
+            raise MeasurementError(f"no input tone at the gm stage for {amplitude:.4g} V")
+        pins.append(abs(vin))
+        transconductance.append(abs(drawn) / 2 / abs(vin))
+    return pins, transconductance
+
+
+def buffer_stage_swing(session, corner, amplitudes):
+    """Peak differential swing at the buffer's input pins and its gain at
+    F_PASS into the 100 ohm load, one fresh transient for each source
+    amplitude."""
+    pins, gains = [], []
+    for amplitude in amplitudes:
+        body = _buffer_body(corner.vdd, amplitude) + ".save v(tp) v(tn) v(outp) v(outn)\n"
+        session.load(bench.block_deck(corner, "buffer block", body))
+        vin, out = _block_tones(session, (("tp", "tn"), ("outp", "outn")))
+        if abs(vin) <= 0:
+            raise MeasurementError(f"no input tone at the buffer for {amplitude:.4g} V")
+        pins.append(abs(vin))
+        gains.append(abs(out) / abs(vin))
+    return pins, gains
+
+
 def fit(corner, tank, codes):
     """Every model parameter from block simulations at this corner: the
     tank's coil, capacitance against tuning code and cell against DAC code
-    from the core bench's probe, the gm stage and buffer on their own, and
-    the cell's fall with swing from driven transients at the back-off code.
-    Transients come last, because they save only the tank nodes; the tank
-    is loaded again after them."""
+    from the core bench's probe, the gm stage and buffer on their own, each
+    with its fall with swing from block transients, and the cell's fall
+    with swing from driven transients at the back-off code. Transients of
+    the whole resonator come last, because they save only the tank nodes;
+    the tank is loaded again after them."""
     tune, backoff = codes.tune, codes.backoff
     tank.set_codes(0, tune)
     freq, admittance = tank.admittance(*TANK_SPAN)
@@ -343,6 +470,14 @@ def fit(corner, tank, codes):
     # the blocks borrow the tank's session, so the tank is loaded again
     gm = gm_stage(tank.session, corner)
     buffer = buffer_stage(tank.session, corner)
+
+    # The gm stage is driven at the inputs that give the cell's tank swings
+    # in small signal, through the source that the whole resonator has.
+    to_tank = gm["gm"] / abs(cell[backoff])
+    divider = abs(1 + bench.SOURCE_OHM * (gm["g_in"] + 1j * omega * gm["c_in"]))
+    drives = [swing / to_tank * divider for swing in STAGE_SWINGS]
+    k_gm, gm_residual = third_order_fit(*gm_stage_swing(tank.session, corner, drives))
+    k_buffer, buffer_residual = third_order_fit(*buffer_stage_swing(tank.session, corner, STAGE_SWINGS))
     tank.fresh(backoff, tune)
 
     # transistor gain for the comparison, before the transients
@@ -361,8 +496,8 @@ def fit(corner, tank, codes):
     k_large = max((g_large - g_small) / (large ** 2 - small ** 2), 0.0) / g_cell[backoff]
 
     values = {"tune": tune, "qcode": backoff, "g_in": gm["g_in"], "c_in": gm["c_in"], "gm": gm["gm"],
-              "l": coil["l"], "r_coil": coil["r"], "c_fixed": c_fixed, "g_par": g_fixed,
-              "k_large": k_large, "a_open": buffer["a_open"], "r_out": buffer["r_out"]}
+              "k_gm": k_gm, "l": coil["l"], "r_coil": coil["r"], "c_fixed": c_fixed, "g_par": g_fixed,
+              "k_large": k_large, "a_open": buffer["a_open"], "r_out": buffer["r_out"], "k_buffer": k_buffer}
     values |= {f"c_bit{bit}": value for bit, value in enumerate(c_bits)}
     values |= {f"g_bit{bit}": value for bit, value in enumerate(g_bits)}
     values |= {f"g{power}": value for power, value in enumerate(g_terms, start=1)}
@@ -371,6 +506,6 @@ def fit(corner, tank, codes):
     tank.fresh(backoff, tune)
 
     details = {"c_residual": c_residual, "g_bank_residual": g_bank_residual, "g_residual": g_residual, "a_loaded": buffer["a_loaded"],
-               "g_cell_backoff": g_cell[backoff],
+               "g_cell_backoff": g_cell[backoff], "gm_residual": gm_residual, "buffer_residual": buffer_residual,
                "transistor_freq": freq, "transistor_gain": gain}
     return Card(values), details

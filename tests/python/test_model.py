@@ -3,11 +3,13 @@
 # ============================================================================
 
 import math
+import re
+import subprocess
 
 import numpy as np
 import pytest
 
-from qtank import model
+from qtank import bench, measure, model
 from qtank.measure import MeasurementError
 
 FREQ = np.linspace(1.7e9, 2.3e9, 61)
@@ -139,3 +141,124 @@ def test_card_refuses_missing_unknown_and_garbled(tmp_path):
     garbled.write_text(full_card().text().replace("gm=", "gm"))
     with pytest.raises(MeasurementError, match="cannot read"):
         model.Card.read(garbled)
+
+
+# ----------------------------------------------------------------------------
+#  Third-order stages
+# ----------------------------------------------------------------------------
+
+def fundamental_fall(k, amplitude, points=4096):
+    """Fundamental of u / (1 + 4/3 k u^2) over A, by direct Fourier sum."""
+    phase = 2 * math.pi * np.arange(points) / points
+    u = amplitude * np.cos(phase)
+    return 2 * np.mean(u / (1 + 4 / 3 * k * u ** 2) * np.cos(phase)) / amplitude
+
+
+@pytest.mark.parametrize("k, amplitude", [(0.6, 0.3), (1.7, 0.06), (0.75, 1.0), (40.0, 0.5)])
+def test_stage_fall_is_the_fundamental_of_the_model_term(k, amplitude):
+    assert model.stage_fall(k, amplitude) == pytest.approx(fundamental_fall(k, amplitude), rel=1e-9)
+
+
+def test_stage_fall_is_one_less_k_a_squared_at_small_swing():
+    assert 1 - model.stage_fall(1.7, 0.01) == pytest.approx(1.7e-4, rel=1e-3)
+    assert model.stage_fall(0.0, 0.5) == 1.0
+
+
+@pytest.mark.parametrize("k, levels", [(1.72, [0.004, 0.03, 0.06]), (0.155, [0.02, 0.15, 0.30]),
+                                       (0.6, [0.02, 0.3])])
+def test_third_order_fit_returns_known_k(k, levels):
+    gains = [5.6e-3 * fundamental_fall(k, level) for level in levels]
+    fitted, residual = model.third_order_fit(levels, gains)
+    assert fitted == pytest.approx(k, rel=1e-6)
+    assert residual < 1e-9
+
+
+def test_third_order_fit_takes_the_fall_relative_to_the_first_point():
+    levels = [0.02, 0.15, 0.30]
+    fitted, _ = model.third_order_fit(levels, [0.7 * (1 - 0.2 * level ** 2) for level in levels])
+    assert fitted == pytest.approx(0.2, rel=0.02)
+
+
+@pytest.mark.parametrize("levels, gains, message", [
+    ([0.02, 0.15, 0.30], [0.69, 0.70, 0.71], "rises"),
+    ([0.02], [0.69], "at least 2"),
+    ([0.02, 0.15, 0.30], [0.69, 0.68], "at least 2"),
+    ([0.15, 0.02, 0.30], [0.69, 0.68, 0.67], "rising"),
+    ([0.0, 0.15, 0.30], [0.69, 0.68, 0.67], "rising"),
+    ([0.02, 0.15, 0.30], [0.69, float("nan"), 0.67], "finite"),
+    ([0.02, 0.15, 0.30], [0.69, -0.68, 0.67], "positive"),
+    ([0.02, "x", 0.30], [0.69, 0.68, 0.67], "numbers"),
+])
+def test_third_order_fit_refuses_garbled_input(levels, gains, message):
+    with pytest.raises(MeasurementError, match=message):
+        model.third_order_fit(levels, gains)
+
+
+def test_parameters_follow_the_declarations_of_the_model():
+    text = (model.ROOT / "model" / "qtank.va").read_text()
+    declared = re.findall(r"^\s*parameter\s+(?:real|integer)\s+(\w+)", text, re.M)
+    assert tuple(declared) == model.PARAMETERS
+
+
+# ----------------------------------------------------------------------------
+#  Compiled model
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
+    path = tmp_path_factory.mktemp("osdi") / "qtank.osdi"
+    subprocess.run(["openvaf", str(model.ROOT / "model" / "qtank.va"), "-o", str(path)],
+                   check=True, capture_output=True)
+    return path
+
+
+def linear_card(**changes):
+    # tank at 1950 MHz at code 0, so the cell and bank drop out
+    capacitance = 1 / ((2 * math.pi * 1950e6) ** 2 * 3e-9)
+    return full_card(tune=0, qcode=0, c_fixed=capacitance, g_par=0.5e-3, **changes)
+
+
+@pytest.mark.ngspice
+def test_compiled_stages_fall_as_fitted(osdi):
+    session = model.ModelSession(linear_card(), osdi)
+    small = [session.tone(0.02)]
+    for changes in ({"k_gm": 20.0}, {"k_buffer": 1.5}):
+        session.card = linear_card(**changes)
+        small.append(session.tone(0.02))
+        large = session.tone(0.30)
+        ratio = (large[1] / large[0]) / (small[-1][1] / small[-1][0])
+        if "k_gm" in changes:
+            expected = model.stage_fall(20.0, large[0]) / model.stage_fall(20.0, small[-1][0])
+        else:
+            # the tank swing from the linear card's own gain to the load
+            loaded = 0.8 * bench.LOAD_OHM / (bench.LOAD_OHM + 35.0)
+            swing = small[0][1] / small[0][0] / loaded
+            expected = model.stage_fall(1.5, large[0] * swing) / model.stage_fall(1.5, small[-1][0] * swing)
+        assert 1 - ratio == pytest.approx(1 - expected, rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+#  Compression sweep
+# ----------------------------------------------------------------------------
+
+def compressing_tone(k, gain=2.0):
+    return lambda amplitude: (amplitude / 2, gain * amplitude / 2 * model.stage_fall(k, gain * amplitude / 2))
+
+
+def test_compression_sweep_finds_a_known_1db_point():
+    pin, pout = bench.compression_sweep(compressing_tone(4.0))
+    assert np.all(np.diff(pin) == pytest.approx(bench.STEP_DB, abs=1e-9))
+    assert (pout[0] - pin[0]) - (pout[-1] - pin[-1]) > bench.STOP_AFTER_DB
+
+    # 1 dB below small signal where 2 / (s (1 + s)) = 10^(-1/20), the output 1 dB below the linear one
+    root = (-1 + math.sqrt(1 + 8 * 10 ** (1 / 20))) / 2
+    swing = math.sqrt((root ** 2 - 1) * 3 / (4 * 4.0))
+    expected = measure.dbm(swing, bench.LOAD_OHM) - 1
+    assert measure.compression_point(pin, pout) == pytest.approx(expected, abs=0.1)
+
+
+def test_compression_sweep_passes_a_failed_tone_on():
+    with pytest.raises(MeasurementError):
+        bench.compression_sweep(lambda amplitude: (amplitude / 2, float("nan")))
+    with pytest.raises(MeasurementError, match="never 1 dB"):
+        measure.compression_point(*bench.compression_sweep(compressing_tone(0.0)))
