@@ -263,14 +263,23 @@ voltage v is one internal node. The input stage injects gm times the input
 voltage into it. The tank is the coil (L with its series loss r) in parallel
 with the capacitance of the fixed MIM and the bank, the parallel loss of the
 fixed part and of each bank bit, and the cell. The cell's conductance is a
-polynomial in the DAC code, and it falls with the peak tank swing A as
-1 - k A\ :sup:`2`, which sets the model's compression. The buffer is an
-open-circuit gain behind an output resistance into the load.
+polynomial in the DAC code. The buffer is an open-circuit gain behind an output
+resistance into the load.
+
+The gm stage, the cell and the buffer each compress. A stage's fundamental
+falls as 1 - k A\ :sup:`2` with the peak amplitude A at its own input (the
+input pins for the gm stage, the tank for the cell and the buffer), because the
+stage passes its input u as u / (1 + 4/3 k u\ :sup:`2`). For a sine of peak A
+that term keeps exactly 2 / (s (1 + s)) of the fundamental, with
+s = sqrt(1 + 4/3 k A\ :sup:`2`).
 
 The ``model`` testbench fits every parameter at each corner from block
 simulations, then runs the model at the corner's own tuning and back-off codes
-and prints its gain error at 1950 MHz against the transistors. The parameters
-and the simulations they come from are listed below.
+and prints its gain error at 1950 MHz against the transistors. It also sweeps
+the input power at the nominal back-off code through the model and through the
+transistors, with the sweep of the ``compression`` testbench, and prints both
+output 1 dB compression points and their difference. The parameters and the
+simulations they come from are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -303,6 +312,18 @@ and the simulations they come from are listed below.
    * - a_open, r_out
      - buffer gain and output resistance
      - buffer with its bias, 100 ohm and open load
+   * - k_gm
+     - fall of gm per V\ :sup:`2` of peak input voltage
+     - gm stage transients at 1950 MHz, tank pins held at VDD, at the inputs
+       that give 20, 150 and 300 mV of tank swing in small signal
+   * - k_buffer
+     - fall of the buffer gain per V\ :sup:`2` of peak tank swing
+     - buffer transients at 1950 MHz into 100 ohm at 20, 150 and 300 mV
+
+k_gm and k_buffer are fitted by least squares to each gain relative to the one
+at the smallest amplitude, through the exact fundamental of the model's term,
+so the model meets the block's fall near the 1 dB swing and not only at small
+signal.
 
 The fitted values at each corner's own codes are listed below, from the
 ``model`` testbench of the CI run of commit 2a0f603, with the gain error that
@@ -363,6 +384,56 @@ the model_agreement row judges.
      - 0.26
      - 0.03
 
+The model's compression is listed below, from the ``model`` testbench at
+commit 6c6de5a (``signoff sim`` at tt, ss, ss_cold and ff, not a CI run). The
+transistor figures are those of the extracted core at the nominal back-off
+code. The model_compression row limits the error to 1 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - Back-off code
+     - 16
+     - 19
+     - 15
+     - 13
+   * - k_large (1/V\ :sup:`2`)
+     - 0.60
+     - 0.45
+     - 0.83
+     - 0.85
+   * - k_gm (1/V\ :sup:`2`)
+     - 1.72
+     - 1.82
+     - 2.27
+     - 2.20
+   * - k_buffer (1/V\ :sup:`2`)
+     - 0.155
+     - 0.181
+     - 0.148
+     - 0.133
+   * - Output 1 dB compression, model (dBm)
+     - -6.62
+     - -6.61
+     - -7.76
+     - -7.06
+   * - Output 1 dB compression, extracted core (dBm)
+     - -7.10
+     - -6.90
+     - -7.99
+     - -7.66
+   * - Error (dB)
+     - 0.48
+     - 0.29
+     - 0.23
+     - 0.60
+
 The bank and loss fits are set to be exact at the chosen tuning code, so the
 model's error grows away from it. ``make model`` carries the model over all 32
 tuning codes and all 64 DAC codes at each corner, finds where its own ring test
@@ -408,22 +479,17 @@ ring test after a kick.
      - 32 to none
      - 25 to none
      - 16 to 30
-   * - Model output 1 dB compression (dBm), transistors in brackets
-     - -5.2 (-7.30)
-     - -4.5 (-6.90)
-     - -6.7 (-7.99)
-     - -6.3 (-7.97)
 
 "None" means that no DAC code reaches onset at tuning codes 16 and up at ss
 and 20 and up at ss_cold, where the model's centre frequency lies below
 1840 MHz.
 
 The model leaves out noise, the supply and its ripple, common-mode behaviour,
-the test-mode blocks (detector, comparator and kick) and the sequencer. Its
-compression comes from the cell alone, so the gm stage and buffer at large
-signal are missing from it. The cell's conductance is taken at 1950 MHz and its
-large-signal coefficient at the back-off code, and both are used at every
-frequency and code.
+the test-mode blocks (detector, comparator and kick) and the sequencer. The
+cell's conductance is taken at 1950 MHz, and the three large-signal
+coefficients at the back-off code with one tone at 1950 MHz, and all are used at
+every frequency and code. The gm stage is fitted with its tank pins held at
+VDD, so the swing of its drains is left out of k_gm.
 
 6. Typical curves
 =================

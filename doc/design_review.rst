@@ -260,6 +260,22 @@ extracted, unless a row names another run.
        codes 6 to 26.
      - ``response`` and ``stability`` benches on the extracted core at every
        corner; ``make crossings``
+   * - R23
+     - The model kept the gm stage and buffer linear, so its output P1dB read
+       1.3 to 2.4 dB above the extracted core's (model against transistors
+       -5.2 and -7.30 dBm at tt, -4.5 and -6.90 at ss, -6.7 and -7.99 at
+       ss_cold, -6.3 and -7.97 at ff).
+     - medium
+     - The gm stage and buffer each carry the cell's third-order term, with
+       k_gm and k_buffer fitted at every corner from block transients at
+       1950 MHz at three amplitudes. The ``model`` bench sweeps the model and
+       the transistors at the nominal back-off code with the compression
+       bench's sweep. At commit 6c6de5a (``signoff sim``, not a CI run) the
+       model reads -6.62, -6.61, -7.76 and -7.06 dBm against -7.10, -6.90,
+       -7.99 and -7.66 dBm at tt, ss, ss_cold and ff, 0.23 to 0.60 dB high.
+     - ``model`` bench at every corner (row model_compression, figure
+       ``p1db_error_db``, at most 1 dB); unit tests of the fit and of the
+       compiled model's stages (``tests/python/test_model.py``)
    * - R25
      - The finger merge wrote m = k alone, so each merged device took one
        mismatch draw with the sigma of a single finger, 8.9 times too large

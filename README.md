@@ -184,15 +184,25 @@ the following commit).
 | Onset at the chosen tuning code, model and transistors | 34, 34 | 40, 40 | 31, 31 | 27, 27 |
 | Model onset over the 32 tuning codes | 23 to 54 | 32 to none | 25 to none | 16 to 30 |
 | Model f0 over the tuning codes at the back-off code (MHz) | 1796 to 2127 | 1700 to 2027 | 1701 to 2030 | 1906 to 2241 |
-| Model output 1 dB compression (dBm), transistors in brackets | -5.2 (-7.30) | -4.5 (-6.90) | -6.7 (-7.99) | -6.3 (-7.97) |
 
 The largest errors lie at tuning codes far from the chosen one, where the
 bank's capacitance and loss depart from one weight a bit by up to 12 fF. "None"
 means that no DAC code reaches onset at the low end of the tuning range (codes
 16 and up at ss, 20 and up at ss_cold, where the model's centre frequency lies
-below 1840 MHz), so the sequencer would set ERROR there. The model's
-compression comes from the cell alone and reads 1.1 to 2.4 dB above the
-transistors, whose gm stage and buffer also compress.
+below 1840 MHz), so the sequencer would set ERROR there.
+
+The gm stage, the cell and the buffer of the model each compress with a
+third-order term fitted from block transients at 1950 MHz. The `model` bench
+sweeps the input power through the model and the transistors at the nominal
+back-off code and prints both output 1 dB compression points (`signoff sim
+signoff/ikat_qtank.toml model --corner tt,ss,ss_cold,ff -j 2` at commit
+6c6de5a, model against extracted core, not a CI run).
+
+| Output 1 dB compression at the nominal back-off code (dBm) | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| Model | -6.62 | -6.61 | -7.76 | -7.06 |
+| Extracted core | -7.10 | -6.90 | -7.99 | -7.66 |
+| Error (dB), at most 1 | 0.48 | 0.29 | 0.23 | 0.60 |
 
 The curves below come from `make plots` (`doc/plots.py`, generated files) with
 the design of commit 2a0f603, which runs the response, core and compression
