@@ -15,7 +15,8 @@ FIRST_SWING  = 0.010          # V peak differential across the tank
 SWING_STEP   = 0.050
 LAST_SWING   = 1.0
 SMALL_INPUT  = 0.004          # V peak differential at the source
-MISS         = 0.02           # input-driven swing may fall this far short of the 1 dB swing
+TRIES        = 6
+TOLERANCE    = 0.03           # dB of output compression about the 1 dB point
 SETTLE       = 22e-9          # about six tank time constants
 PERIODS      = 16
 SAVED        = ("xdut.tp", "xdut.tn", "xdut.xcore.s1", "outp", "outn", "inp", "inn")
@@ -26,7 +27,7 @@ def transient(tank, codes, drive=0.0, amplitude=0.0):
     into TP and out of TN, or with amplitude at the input source."""
     phasor = tank.driven(codes.backoff, codes.tune, SAVED, drive, amplitude, SETTLE, PERIODS)
     across = phasor["xdut.tp"] - phasor["xdut.tn"]
-    return {"swing": abs(across),
+    return {"tank": abs(across),
             "conductance": (-1j * drive / across).real,
             "output": abs(phasor["outp"] - phasor["outn"]),
             "input": abs(phasor["inp"] - phasor["inn"]),
@@ -66,37 +67,40 @@ def run(corner):
     while not points or points[-1]["conductance"] < (1 + RISE) * points[0]["conductance"]:
         if target > LAST_SWING:
             raise bench.BenchError(f"the net conductance rises less than {RISE:.1%} "
-                                   f"up to {points[-1]['swing']:.3f} V")
+                                   f"up to {points[-1]['tank']:.3f} V")
         points.append(transient(tank, codes, drive=target * conductance))
-        target = points[-1]["swing"] + SWING_STEP
+        target = points[-1]["tank"] + SWING_STEP
         conductance = points[-1]["conductance"]
-    swings = [point["swing"] for point in points]
+    swings = [point["tank"] for point in points]
     conductances = [point["conductance"] for point in points]
     tank_1db = measure.rise_point(swings, conductances, RISE)
     _, slope = measure.square_fit(swings, conductances, tank_1db)
 
     # buffer loss
-    losses = [20 * math.log10(point["swing"] / point["output"]) for point in points]
+    losses = [20 * math.log10(point["tank"] / point["output"]) for point in points]
     loss_1db = measure.at_amplitude(swings, losses, tank_1db)
 
-    # gm stage, driven from the input, with the probe off
-    def transconductance(point):
-        current = measure.at_amplitude(swings, conductances, point["swing"]) * point["swing"]
-        return current / point["input"]
-
-    # The input-driven swing is aimed just below the 1 dB swing, because the
-    # conductance curve may end only a little above it.
-    aim = tank_1db * (1 - MISS / 2)
+    # The input drive is raised until the output has compressed 1 dB, as in
+    # the compression bench, and the fall is split between the stages there.
     small = transient(tank, codes, amplitude=SMALL_INPUT)
-    amplitude = SMALL_INPUT * aim / small["swing"] * (1 + RISE)
-    for _ in range(3):
+    amplitude = SMALL_INPUT * tank_1db / small["tank"]
+    for _ in range(TRIES):
         large = transient(tank, codes, amplitude=amplitude)
-        if abs(large["swing"] / aim - 1) < MISS / 2:
+        while points[-1]["tank"] < large["tank"]:
+            if points[-1]["tank"] > LAST_SWING:
+                raise bench.BenchError(f"input drive took the tank to {large['tank']:.3f} V")
+            target = points[-1]["tank"] + SWING_STEP
+            points.append(transient(tank, codes, drive=target * points[-1]["conductance"]))
+        swings = [point["tank"] for point in points]
+        conductances = [point["conductance"] for point in points]
+        shares = measure.compression_shares(small, large, conductances[0],
+                                            measure.at_amplitude(swings, conductances, large["tank"]))
+        if abs(shares["total"] - 1.0) < TOLERANCE:
             break
-        amplitude *= aim / large["swing"]
+        # the fall grows as the square of the drive
+        amplitude *= math.sqrt(1.0 / shares["total"]) if shares["total"] > 0.1 else 2.0
     else:
-        raise bench.BenchError(f"input drive reached {large['swing']:.4f} V of tank swing, "
-                               f"not {aim:.4f} V")
+        raise bench.BenchError(f"input drive reached {shares['total']:.3f} dB of compression, not 1 dB")
 
     # cell coefficient at the 1 dB swing
     gate = measure.at_amplitude(swings, [point["gate"] for point in points], tank_1db)
@@ -104,12 +108,16 @@ def run(corner):
 
     bench.figure("g_small_ms", conductances[0] * 1e3)
     bench.figure("rise_ms_per_v2", slope * 1e3)
-    bench.figure("tank_1db_mv", tank_1db * 1e3)
+    bench.figure("tank_rise_mv", tank_1db * 1e3)
     bench.figure("buffer_loss_db", losses[0])
     bench.figure("buffer_loss_1db_db", loss_1db)
     output_1db = tank_1db / 10 ** (loss_1db / 20)
     bench.figure("tank_limited_op1db_dbm", measure.dbm(output_1db, bench.LOAD_OHM))
-    bench.figure("gm_share_db", 20 * math.log10(transconductance(small) / transconductance(large)))
+    bench.figure("compression_tank_mv", large["tank"] * 1e3)
+    bench.figure("compression_op1db_dbm", measure.dbm(large["output"], bench.LOAD_OHM))
+    bench.figure("cell_share_db", shares["cell"])
+    bench.figure("gm_share_db", shares["gm"])
+    bench.figure("buffer_share_db", shares["buffer"])
     bench.figure("g_cell_ms", cell * 1e3)
     bench.figure("gs_amplitude_mv", gate * 1e3)
     bench.figure("gs_fraction", gate / (tank_1db / 2))

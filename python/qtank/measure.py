@@ -344,6 +344,51 @@ def square_fit(amplitude, value, up_to):
     return float(intercept), float(slope)
 
 
+def compression_shares(small, large, conductance_small, conductance_large):
+    """Split the fall of the gain from input pins to output between the
+    stages, in dB. small and large hold the peak amplitudes at the input
+    pins, the tank and the output for a small and a large drive. The cell's
+    share is the rise of the net tank conductance, the gm stage takes the
+    rest of the fall from input to tank, and the buffer the fall from tank
+    to output."""
+    amplitudes = {}
+    for label, drive in (("small", small), ("large", large)):
+        try:
+            amplitudes[label] = [_scalar(drive[node], f"{label} {node} amplitude", positive=True)
+                                 for node in ("input", "tank", "output")]
+        except (KeyError, TypeError) as error:
+            raise MeasurementError(f"the {label} drive lacks an amplitude: {error}") from error
+    g_small = _scalar(conductance_small, "small-signal conductance", positive=True)
+    g_large = _scalar(conductance_large, "large-signal conductance", positive=True)
+
+    def fall(first, second):
+        ratio_small = amplitudes["small"][second] / amplitudes["small"][first]
+        ratio_large = amplitudes["large"][second] / amplitudes["large"][first]
+        return 20.0 * math.log10(ratio_small / ratio_large)
+
+    front = fall(0, 1)
+    cell = 20.0 * math.log10(g_large / g_small)
+    return {"total": fall(0, 2), "cell": cell, "gm": front - cell, "buffer": fall(1, 2)}
+
+
+def largest_dnl(currents):
+    """Largest differential nonlinearity, in LSB, of an output current
+    taken at every code from the lowest up. The LSB is the end-point
+    step, full scale over the number of steps."""
+    try:
+        current = np.asarray(currents, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"DAC current is not numeric: {error}") from error
+    if current.ndim != 1 or current.size < 3:
+        raise MeasurementError(f"DAC current needs at least 3 codes in one row, not shape {current.shape}")
+    if not np.all(np.isfinite(current)):
+        raise MeasurementError("a DAC current is not a number")
+    lsb = (current[-1] - current[0]) / (current.size - 1)
+    if lsb <= 0.0:
+        raise MeasurementError(f"the DAC current falls or stays flat over its codes ({lsb:.4g} A a step)")
+    return float(np.max(np.abs(np.diff(current) / lsb - 1.0)))
+
+
 # ----------------------------------------------------------------------------
 #  Selection over back-off codes
 # ----------------------------------------------------------------------------

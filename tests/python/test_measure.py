@@ -491,3 +491,74 @@ def test_dbm_bad_input_raises():
                             (None, 100.0)]:
         with pytest.raises(MeasurementError):
             measure.dbm(amplitude, load)
+
+
+# ----------------------------------------------------------------------------
+#  Compression shares
+# ----------------------------------------------------------------------------
+
+def _drive(input_v, tank_v, output_v):
+    return {"input": input_v, "tank": tank_v, "output": output_v}
+
+
+def test_compression_shares_hand_values():
+    # front end falls 0.8 dB, of which the conductance rise takes 0.6 dB;
+    # the buffer falls 0.2 dB
+    front, cell, buffer = 0.8, 0.6, 0.2
+    small = _drive(0.004, 0.004 * 4.0, 0.004 * 4.0 * 0.7)
+    tank_large = 0.1 * 4.0 * 10 ** (-front / 20)
+    large = _drive(0.1, tank_large, tank_large * 0.7 * 10 ** (-buffer / 20))
+    shares = measure.compression_shares(small, large, 1.0e-3, 1.0e-3 * 10 ** (cell / 20))
+    assert shares["total"] == pytest.approx(1.0, abs=1e-9)
+    assert shares["cell"] == pytest.approx(0.6, abs=1e-9)
+    assert shares["gm"] == pytest.approx(0.2, abs=1e-9)
+    assert shares["buffer"] == pytest.approx(0.2, abs=1e-9)
+
+
+def test_compression_shares_swapped_drives_change_sign():
+    small = _drive(0.004, 0.016, 0.0112)
+    large = _drive(0.1, 0.36, 0.24)
+    forward = measure.compression_shares(small, large, 1.0e-3, 1.2e-3)
+    backward = measure.compression_shares(large, small, 1.2e-3, 1.0e-3)
+    for key in ("total", "cell", "gm", "buffer"):
+        assert backward[key] == pytest.approx(-forward[key], abs=1e-9)
+    assert forward["buffer"] == pytest.approx(20 * math.log10((0.0112 / 0.016) / (0.24 / 0.36)))
+
+
+def test_compression_shares_bad_input_raises():
+    good = _drive(0.004, 0.016, 0.0112)
+    for broken in ({"input": 0.004, "tank": 0.016}, _drive(0.004, 0.0, 0.0112),
+                   _drive(0.004, float("nan"), 0.0112), None):
+        with pytest.raises(measure.MeasurementError):
+            measure.compression_shares(good, broken, 1.0e-3, 1.1e-3)
+    for conductance in (0.0, -1.0e-3, float("inf")):
+        with pytest.raises(measure.MeasurementError):
+            measure.compression_shares(good, good, 1.0e-3, conductance)
+
+
+# ----------------------------------------------------------------------------
+#  DAC nonlinearity
+# ----------------------------------------------------------------------------
+
+def test_dnl_of_ideal_and_bent_dac():
+    ideal = 5e-6 * np.arange(64)
+    assert measure.largest_dnl(ideal) == pytest.approx(0.0, abs=1e-12)
+    # bit 0 at a quarter of its weight, as a starved LSB switch gives
+    bent = 5e-6 * np.array([(code & ~1) + 0.25 * (code & 1) for code in range(64)])
+    lsb = bent[-1] / 63
+    assert measure.largest_dnl(bent) == pytest.approx(
+        max(abs(0.25 * 5e-6 / lsb - 1), abs(1.75 * 5e-6 / lsb - 1)), rel=1e-9)
+
+
+def test_dnl_of_a_falling_step_exceeds_one():
+    current = 5e-6 * np.arange(64.0)
+    current[32] = current[31] - 1e-6
+    assert measure.largest_dnl(current) > 1.0
+    assert measure.largest_dnl(current[::-1] * -1 + current[-1]) > 1.0
+
+
+def test_dnl_bad_input_raises():
+    for broken in ([], [1e-6, 2e-6], [0.0, 1e-6, float("nan")], [[0.0, 1e-6, 2e-6]], "abc",
+                   [3e-6, 2e-6, 1e-6], [1e-6, 1e-6, 1e-6]):
+        with pytest.raises(measure.MeasurementError):
+            measure.largest_dnl(broken)
