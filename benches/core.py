@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from qtank import bench
+from qtank import bench, measure
 
 
 def run(corner):
@@ -22,6 +22,7 @@ def run(corner):
     frequency = tank.peak(backoff, tune)
 
     conductance = [tank.resonance(code, tune)[1] for code in range(top + 1)]
+    current = [tank.dac_current(code) for code in range(top + 1)]
     onset = next((code for code, value in enumerate(conductance) if value < 0), top + 1)
     rising = sum(1 for low, high in zip(conductance, conductance[1:]) if high >= low)
 
@@ -34,6 +35,8 @@ def run(corner):
     # the tank loss is taken at code 0, where the cell draws only its bleed
     bench.figure("peak_ratio", (conductance[0] - min(conductance)) / conductance[0])
     bench.figure("nonmonotonic_steps", rising)
+    bench.figure("dac_lsb_ua", (current[top] - current[0]) / top * 1e6)
+    bench.figure("dac_dnl_lsb", measure.largest_dnl(current))
 
     # curve for the datasheet plots
     with open(corner.folder / "conductance.csv", "w") as table:

@@ -76,6 +76,32 @@ def schematic_includes(netlist):
     return "".join(lines)
 
 
+def subcircuit_lines(netlist, name):
+    """Device lines of one subcircuit, continuations joined, from the
+    netlist or else from the cell's schematic netlist."""
+    for path in (netlist, ROOT / "build" / "xschem" / f"{name}.spice"):
+        if not path.is_file():
+            continue
+        text = re.sub(r"\n\+", " ", path.read_text())
+        body = re.search(rf"^\.subckt\s+{name}\b.*?\n(.*?)^\.ends", text, re.S | re.M | re.I)
+        if body:
+            return [line for line in body[1].splitlines() if line.strip() and not line.startswith("*")]
+    raise BenchError(f"no subcircuit {name} in {netlist} or its schematic")
+
+
+def dac_output_vectors(netlist):
+    """Drain-current vectors of the DAC devices that drive QBIAS, the
+    switches, whose sum is the DAC's output current."""
+    vectors = []
+    for line in subcircuit_lines(netlist, "qtank_dac"):
+        fields = line.split()
+        if fields[0].upper().startswith("X") and len(fields) > 5 and fields[3].upper() == "QBIAS":
+            vectors.append(f"@m.xdut.xdac.{fields[0].lower()}.m{fields[5].lower()}[id]")
+    if not vectors:
+        raise BenchError("qtank_dac has no device with its source on QBIAS")
+    return vectors
+
+
 def backoff_code(onset):
     return onset - (onset * BACKOFF) // 32
 
@@ -251,6 +277,16 @@ class Tank:
         else:
             self.session.run(f"alter VINP acmag = {0.5 if signal else 0}")
             self.session.run(f"alter VINN acmag = {0.5 if signal else 0}")
+
+    def dac_current(self, qcode):
+        """DAC output current into QBIAS at one code, from the operating point."""
+        self.set_codes(qcode)
+        self.session.run("op")
+        total = 0.0
+        for index, vector in enumerate(dac_output_vectors(self.corner.netlist)):
+            self.session.run(f"let dac_branch{index} = {vector}")
+            total += float(self.session.vector(f"dac_branch{index}")[0].real)
+        return total
 
     def admittance(self, start=SWEEP[0], stop=SWEEP[1], points=SWEEP[2]):
         """Differential admittance that the tank nodes see, from the probe."""

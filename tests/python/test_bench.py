@@ -75,3 +75,42 @@ def test_a_cell_with_no_netlist_anywhere_fails(tmp_path, monkeypatch):
     netlist = netlist_of(tmp_path, ["QTANK_CORE"])
     with pytest.raises(bench.BenchError, match="qtank_gm"):
         bench.schematic_includes(netlist)
+
+
+DAC_NETLIST = """.subckt qtank_gm a b
+XM1 a b c d sky130_fd_pr__nfet_01v8 W=1
+.ends
+.subckt qtank_dac QCODE1 QCODE0 IDAC QBIAS VDD VSS
+XMU1 A1 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=16
+XMS1 B1 QCODE1 QBIAS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15
++ W=2 nf=1
+XMS0 B0 QCODE0 QBIAS VSS
++ sky130_fd_pr__nfet_01v8 L=0.15 W=1
+.ends
+"""
+
+
+def test_dac_output_is_the_devices_on_qbias(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    netlist = tmp_path / "n"
+    netlist.write_text(DAC_NETLIST)
+    assert bench.dac_output_vectors(netlist) == [
+        "@m.xdut.xdac.xms1.msky130_fd_pr__nfet_01v8_lvt[id]",
+        "@m.xdut.xdac.xms0.msky130_fd_pr__nfet_01v8[id]"]
+
+
+def test_dac_output_from_the_schematic_when_left_out(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    (tmp_path / "build" / "xschem").mkdir(parents=True)
+    (tmp_path / "build" / "xschem" / "qtank_dac.spice").write_text(DAC_NETLIST)
+    assert len(bench.dac_output_vectors(netlist_of(tmp_path, ["qtank_gm"]))) == 2
+
+
+def test_dac_without_switches_or_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    with pytest.raises(bench.BenchError, match="no subcircuit qtank_dac"):
+        bench.dac_output_vectors(netlist_of(tmp_path, ["qtank_gm"]))
+    netlist = tmp_path / "m"
+    netlist.write_text(".subckt qtank_dac QBIAS VSS\nR1 QBIAS VSS 1k\n.ends\n")
+    with pytest.raises(bench.BenchError, match="no device"):
+        bench.dac_output_vectors(netlist)
