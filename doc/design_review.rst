@@ -253,11 +253,12 @@ extracted, unless a row names another run.
    * - R20
      - Magic extracts the isolated p-well as an area term only.
      - medium
-     - Extraction gives 28 fF a source against 92 fF for the kit junction at
-       0.9 V. The missing 64 fF is added from each source to VDD in every
+     - Extraction gives 43 fF a source against 133 fF for the kit junction
+       at 0.9 V (28 and 92 fF before the followers were lengthened). The
+       missing 89 fF is added from each source to VDD in every
        whole-resonator deck (``WELL_FARAD`` in ``python/qtank/bench.py``). The
-       fixed MIM was cut to 11 um so that every corner and crossing tunes at
-       codes 6 to 26.
+       fixed MIM sets the tuning codes of every corner and crossing inside
+       codes 2 to 29.
      - ``response`` and ``stability`` benches on the extracted core at every
        corner; ``make crossings``
    * - R23

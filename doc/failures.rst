@@ -31,10 +31,13 @@ the diodes alone: removing them cleared both. The well capacitance (about
 0.25 pF per core source and 0.1 pF per buffer output) is now carried as a kit
 MIM capacitor to VDD, an estimate in the same sense as a wire load, until the
 core is drawn and extracted. The drawn core now carries the core's part. Magic
-extracts the p-well over deep n-well as an area term of 120 aF/um2 (28 fF a
-source), against 92 fF for the kit junction at 0.9 V, so every whole-resonator
-bench adds the missing 64 fF from each source to VDD in its deck. The buffer
-keeps its MIM estimate.
+extracts the p-well over deep n-well as an area term of 120 aF/um2. Each
+follower source has two islands of 180.5 um2 and 53.7 um perimeter (KLayout,
+deep n-well less n-well, in the GDS of the present core), so the extraction
+gives 43 fF a source against 133 fF for the kit junction at 0.9 V, and every
+whole-resonator bench adds the missing 89 fF from each source to VDD in its
+deck (64 fF for the islands of 117.3 um2 of the core before the compression
+repair). The buffer keeps its MIM estimate, scaled with the follower width.
 
 3. Code 0 leaves the cell without a bias
 ========================================

@@ -4,7 +4,7 @@
 
 # ---------------------------------------------------------------- sizes
 #                  finger w  l      fingers
-set follower     {10   0.2     12}      ;# M1A M1B M2A M2B
+set follower     {10   0.3     18}      ;# M1A M1B M2A M2B
 set cascode      {10   0.15     8}      ;# MC1 MC2, m=2 each
 set mirror       {10   0.5     40}      ;# MS1 MS2, m=2 each
 set diode        {16   0.5      2}      ;# MD
@@ -12,9 +12,9 @@ set switch       {5    0.15}            ;# MW, 2^bit fingers
 set pulldown     {0.42 0.5 1 2 4}       ;# MDA MDB width by bit
 set pullup       {0.42 1}               ;# MUA MUB w l
 #                  side  units
-set c1           {24.7   6}             ;# each side
+set c1           {30     6}             ;# each side
 set c3           20                     ;# C3A C3B
-set cf           11
+set cf           4
 set cnc          15
 set unit         4.9
 set bits         5

@@ -12,53 +12,53 @@ C {ipin.sym} -400 -80 0 0 {name=p5 lab=NBIAS}
 C {iopin.sym} -400 -50 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 -20 0 0 {name=p7 lab=VSS}
 T {qtank_buffer.sch  source-follower output buffer into 100 ohm} -400 -290 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1A L=0.15 W=150 nf=30 mult=1 ad=21.75 as=23.2 pd=158.7 ps=169.28 nrd=0.00193 nrs=0.00193 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1A L=0.15 W=300 nf=60 mult=1 ad=43.5 as=44.95 pd=317.4 ps=327.98 nrd=0.000967 nrs=0.000967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=OUTP}
-T {follower in isolated p-well, body on source, gm/I near 13 at tt for 3.2 dB of loss} -60 50 0 0 0.2 0.2 {}
+T {follower in isolated p-well, body on source, 600 um a side for 2.3 dB of loss at tt} -60 50 0 0 0.2 0.2 {}
 T {5 um fingers, 0.2 dB less loss than 10 um at tt and ss in the kit models} -60 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=M1B L=0.15 W=150 nf=30 mult=1 ad=21.75 as=23.2 pd=158.7 ps=169.28 nrd=0.00193 nrs=0.00193 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=M1B L=0.15 W=300 nf=60 mult=1 ad=43.5 as=44.95 pd=317.4 ps=327.98 nrd=0.000967 nrs=0.000967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 340 0 0 0 {name=l6 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 380 30 0 1 {name=l7 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 380 0 0 1 {name=l8 sig_type=std_logic lab=OUTP}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M2A L=0.15 W=150 nf=30 mult=1 ad=21.75 as=23.2 pd=158.7 ps=169.28 nrd=0.00193 nrs=0.00193 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M2A L=0.15 W=300 nf=60 mult=1 ad=43.5 as=44.95 pd=317.4 ps=327.98 nrd=0.000967 nrs=0.000967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 700 0 0 0 {name=l10 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 740 30 0 1 {name=l11 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 740 0 0 1 {name=l12 sig_type=std_logic lab=OUTN}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=M2B L=0.15 W=150 nf=30 mult=1 ad=21.75 as=23.2 pd=158.7 ps=169.28 nrd=0.00193 nrs=0.00193 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=M2B L=0.15 W=300 nf=60 mult=1 ad=43.5 as=44.95 pd=317.4 ps=327.98 nrd=0.000967 nrs=0.000967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1060 0 0 0 {name=l14 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1100 30 0 1 {name=l15 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1100 0 0 1 {name=l16 sig_type=std_logic lab=OUTN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 0 0 0 {name=CW1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 0 0 0 {name=CW1 model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1440 -30 0 1 {name=l17 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1440 30 0 1 {name=l18 sig_type=std_logic lab=VDD}
-T {p-well to deep n-well junction, 0.25 pF estimate} 1380 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=CW2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+T {p-well to deep n-well junction, 0.5 pF estimate for 600 um of follower} 1380 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=CW2 model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 230 0 1 {name=l19 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 0 290 0 1 {name=l20 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 360 260 0 0 {name=MC1 L=0.15 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 260 0 0 {name=MC1 L=0.15 W=140 nf=14 mult=1 ad=20.3 as=23.2 pd=144.06 ps=164.64 nrd=0.00207 nrs=0.00207 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 230 0 1 {name=l21 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 340 260 0 0 {name=l22 sig_type=std_logic lab=NCAS}
 C {lab_pin.sym} 380 290 0 1 {name=l23 sig_type=std_logic lab=K1}
 C {lab_pin.sym} 380 260 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {sink cascode} 300 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 260 0 0 {name=MC2 L=0.15 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 260 0 0 {name=MC2 L=0.15 W=140 nf=14 mult=1 ad=20.3 as=23.2 pd=144.06 ps=164.64 nrd=0.00207 nrs=0.00207 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 230 0 1 {name=l25 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 700 260 0 0 {name=l26 sig_type=std_logic lab=NCAS}
 C {lab_pin.sym} 740 290 0 1 {name=l27 sig_type=std_logic lab=K2}
 C {lab_pin.sym} 740 260 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 260 0 0 {name=MS1 L=1 W=810 nf=81 mult=1 ad=118.9 as=118.9 pd=843.78 ps=843.78 nrd=0.000358 nrs=0.000358 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 260 0 0 {name=MS1 L=1 W=1100 nf=110 mult=1 ad=159.5 as=162.4 pd=1131.9 ps=1152.48 nrd=0.000264 nrs=0.000264 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 230 0 1 {name=l29 sig_type=std_logic lab=K1}
 C {lab_pin.sym} 1060 260 0 0 {name=l30 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 1100 290 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1100 260 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {4.2 mA, 81 x NBIAS holds 8.4 mA at tt once saturated} 1020 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 260 0 0 {name=MS2 L=1 W=810 nf=81 mult=1 ad=118.9 as=118.9 pd=843.78 ps=843.78 nrd=0.000358 nrs=0.000358 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {5.5 mA, 110 x NBIAS, most of the supply room left at tt} 1020 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 260 0 0 {name=MS2 L=1 W=1100 nf=110 mult=1 ad=159.5 as=162.4 pd=1131.9 ps=1152.48 nrd=0.000264 nrs=0.000264 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 230 0 1 {name=l33 sig_type=std_logic lab=K2}
 C {lab_pin.sym} 1420 260 0 0 {name=l34 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 1460 290 0 1 {name=l35 sig_type=std_logic lab=VSS}

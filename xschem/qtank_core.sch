@@ -15,34 +15,34 @@ C {ipin.sym} -400 10 0 0 {name=p8 lab=TUNE0}
 C {iopin.sym} -400 40 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -400 70 0 0 {name=p10 lab=VSS}
 T {qtank_core.sch  negative-resistance cell and tuning bank} -400 -290 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1A L=0.2 W=120 nf=12 mult=1 ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0.00242 nrs=0.00242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1A L=0.3 W=180 nf=18 mult=1 ad=26.1 as=29 pd=185.22 ps=205.8 nrd=0.00161 nrs=0.00161 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=S1}
 T {follower half, isolated p-well, body on source} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=M1B L=0.2 W=120 nf=12 mult=1 ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0.00242 nrs=0.00242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=M1B L=0.3 W=180 nf=18 mult=1 ad=26.1 as=29 pd=185.22 ps=205.8 nrd=0.00161 nrs=0.00161 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 340 0 0 0 {name=l6 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 380 30 0 1 {name=l7 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 380 0 0 1 {name=l8 sig_type=std_logic lab=S1}
 T {second half for the common centroid} 300 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M2A L=0.2 W=120 nf=12 mult=1 ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0.00242 nrs=0.00242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M2A L=0.3 W=180 nf=18 mult=1 ad=26.1 as=29 pd=185.22 ps=205.8 nrd=0.00161 nrs=0.00161 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 700 0 0 0 {name=l10 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 740 30 0 1 {name=l11 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 740 0 0 1 {name=l12 sig_type=std_logic lab=S2}
-T {L = 0.2 cuts gds, which C1/Cs reflects twice into the tank} 660 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=M2B L=0.2 W=120 nf=12 mult=1 ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0.00242 nrs=0.00242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {L = 0.3 cuts gds, which holds the onset at 85 C with low passives} 660 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=M2B L=0.3 W=180 nf=18 mult=1 ad=26.1 as=29 pd=185.22 ps=205.8 nrd=0.00161 nrs=0.00161 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1060 0 0 0 {name=l14 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 1100 30 0 1 {name=l15 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 1100 0 0 1 {name=l16 sig_type=std_logic lab=S2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 260 0 0 {name=C1A model=cap_mim_m3_1 W=24.7 L=24.7 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 260 0 0 {name=C1A model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {lab_pin.sym} 360 230 0 1 {name=l21 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 360 290 0 1 {name=l22 sig_type=std_logic lab=S1}
-T {C1 = 7.3 pF, a third of the tank swing across gate and source} 300 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 260 0 0 {name=C1B model=cap_mim_m3_1 W=24.7 L=24.7 MF=6 spiceprefix=X}
+T {C1 = 10.8 pF, a quarter of the tank swing across gate and source} 300 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 260 0 0 {name=C1B model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {lab_pin.sym} 720 230 0 1 {name=l23 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 720 290 0 1 {name=l24 sig_type=std_logic lab=S2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 260 0 0 {name=C3A model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
@@ -102,7 +102,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 780 0 0 {name=CNC model=cap_mim_m3_1 W=15
 C {lab_pin.sym} 1080 750 0 1 {name=l59 sig_type=std_logic lab=NCAS}
 C {lab_pin.sym} 1080 810 0 1 {name=l60 sig_type=std_logic lab=VSS}
 T {filters the divider} 1020 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 780 0 0 {name=CF model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 780 0 0 {name=CF model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1440 750 0 1 {name=l61 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 1440 810 0 1 {name=l62 sig_type=std_logic lab=TN}
 T {fixed MIM, one plate, centres the bank} 1380 830 0 0 0.2 0.2 {}

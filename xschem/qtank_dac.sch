@@ -15,12 +15,12 @@ C {opin.sym} -400 10 0 0 {name=p8 lab=QBIAS}
 C {iopin.sym} -400 40 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -400 70 0 0 {name=p10 lab=VSS}
 T {qtank_dac.sch  6-bit binary cascoded current DAC} -400 -290 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP L=2 W=80 nf=5 mult=1 ad=13.92 as=13.92 pd=97.74 ps=97.74 nrd=0.00362 nrs=0.00362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP L=2 W=60 nf=5 mult=1 ad=10.44 as=10.44 pd=73.74 ps=73.74 nrd=0.00483 nrs=0.00483 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=PG}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {reference, five LSB units at 25 uA; low-Vt for headroom, L = 2 for matching} -60 50 0 0 0.2 0.2 {}
+T {reference, 3.75 LSB units at 25 uA, so the LSB is 6.7 uA; low-Vt for headroom, L = 2 for matching} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 360 0 0 0 {name=RX L=9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 360 -30 0 1 {name=l5 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 360 30 0 1 {name=l6 sig_type=std_logic lab=IDAC}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 740 30 0 1 {name=l8 sig_type=std_logic lab=A5}
 C {lab_pin.sym} 700 0 0 0 {name=l9 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 740 -30 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 740 0 0 1 {name=l11 sig_type=std_logic lab=VDD}
-T {160 uA} 660 50 0 0 0.2 0.2 {}
+T {213 uA} 660 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 0 0 0 {name=MC5 L=0.5 W=128 nf=32 mult=1 ad=18.56 as=19.72 pd=137.28 ps=145.86 nrd=0.00227 nrs=0.00227 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1100 30 0 1 {name=l12 sig_type=std_logic lab=B5}
 C {lab_pin.sym} 1060 0 0 0 {name=l13 sig_type=std_logic lab=IDAC}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 740 810 0 1 {name=l68 sig_type=std_logic lab=A0}
 C {lab_pin.sym} 700 780 0 0 {name=l69 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 740 750 0 1 {name=l70 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 740 780 0 1 {name=l71 sig_type=std_logic lab=VDD}
-T {LSB, 5 uA} 660 830 0 0 0.2 0.2 {}
+T {LSB, 6.7 uA} 660 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 780 0 0 {name=MC0 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1100 810 0 1 {name=l72 sig_type=std_logic lab=B0}
 C {lab_pin.sym} 1060 780 0 0 {name=l73 sig_type=std_logic lab=IDAC}

@@ -27,7 +27,7 @@ QCODE_BITS    = 6
 TUNE_BITS     = 5
 MID_QCODE     = 16
 DRIVER_OHM    = 200           # output resistance of the logic that drives the pins
-WELL_FARAD    = 64e-15        # p-well junction a follower source, beyond the extracted area term
+WELL_FARAD    = 89e-15        # p-well junction a follower source, beyond the extracted area term
 SWEEP         = (1.50e9, 2.60e9, 221)
 
 # compression sweep
