@@ -196,8 +196,9 @@ remaining lever is a lower back-off Q, which gains 0.4 to 1.1 dB at ff and
 costs rejection, while ff already runs at Q 19.1 to 21.1 (``response`` bench,
 extracted). The ``compression`` bench, which adds the gm stage and buffer at
 large signal and takes the worst back-off code, gives -7.30, -6.90, -7.99 and
--7.97 dBm at tt, ss, ss_cold and ff in the CI run of commit d54a06c, and the
-row stays open in ``signoff/pending``.
+-7.97 dBm at tt, ss, ss_cold and ff in the CI run of commit d54a06c. These
+attempts changed only the cell, and section 16 closes the row with the supply
+room and the capacitor ratio.
 
 10. Tuning by zero susceptance misses the gain peak
 ===================================================
@@ -299,3 +300,186 @@ every corner. The ring test now kicks with 1 mV and calls a code oscillating
 when the late ring is above the early one or above the ring just after the
 kick, and the model's onset equals the transistors' at the chosen tuning code
 at every corner (``make model``).
+
+
+16. Output compression closed with the supply room and the capacitor ratio
+=========================================================================
+
+The large-signal bench now splits the 1 dB of output compression, at the input
+drive where the output has fallen 1 dB, between the rise of the net tank
+conductance (cell), the rest of the fall from input pins to tank (gm stage)
+and the fall from tank to output (buffer). With the sizes of commit ba8a834
+the cell took 0.83 dB of the 1 dB at ff and ss_cold, so the attempts of
+section 9 had been ranked by the right stage but judged without the buffer's
+loss, which sets how much tank swing a given output needs. Every attempt below
+was run with ``signoff sim`` of the ``largesignal`` and ``core`` benches on a
+working copy of the design between commits 5e5e49f and 9c80f19, which
+includes the DAC of section 17 from attempt D on, and is ranked by the
+``compression`` bench at ff and ss_cold where that bench was run. The
+compression figures of the large-signal bench are at the nominal back-off code,
+those of the compression bench the worst of the three back-off codes. The peak
+ratio and onset are the core bench's at ss with low passives, where the cell is
+weakest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change from the previous line
+     - ff, ss_cold (dBm), large-signal
+     - ff, ss_cold (dBm), compression bench
+     - Peak ratio, onset at ss, low passives
+   * - base
+     - design of commit ba8a834
+     - -7.84, -7.98
+     - -7.97, -7.99
+     - 1.06, 51
+   * - A
+     - buffer followers 600 um a side, sinks 5.85 mA a side (+3.6 mA)
+     - -7.00, -6.79
+     - -6.82, -7.01
+     -
+   * - B
+     - cell followers 360 um at L 0.3 (base buffer)
+     - -8.11, -7.98
+     -
+     - 1.15, 43
+   * - C
+     - cell followers 240 um at L 0.3
+     -
+     -
+     - 0.90, none
+   * - D
+     - B with C3 18 um, DAC LSB 1.25 times, buffer of A
+     - -6.08, -6.11
+     - -6.22, -6.22
+     - 1.08, 43
+   * - E
+     - D with C3 17 um
+     - -5.65, -5.43
+     -
+     - 1.01, 59
+   * - F
+     - D with C3 16 um
+     - -4.56, -4.92
+     -
+     - 0.95, none
+   * - G
+     - D with C3 20 um and C1 8.5 pF
+     - -6.30, -6.56
+     -
+     - 1.19, 35
+   * - H
+     - G with C1 9.9 pF, DAC LSB 1.33 times
+     - -5.66, -5.55
+     -
+     - 1.14, 37
+   * - I
+     - H with C1 11.6 pF, fixed MIM 5 um
+     - -4.31, -4.69
+     - -4.60 (ff)
+     - 1.04, 50
+   * - J
+     - H with C1 10.8 pF, fixed MIM 4 um
+     - -5.09, -4.98
+     -
+     - 1.06, 46
+
+The buffer alone (A) gave 1.0 dB at ff and ss_cold, mostly from its loss
+(2.9 to 2.1 dB at ff). A narrower follower lowers the cell's gm/I at -40 C but
+ends the onset at 85 C with low passives (C), where the cell's conductance
+flattens with current. Longer followers (B) cut the source node's gds and move
+that limit out, at the same cold onset current. The fraction of the tank swing
+across the follower's gate and source is the strongest lever, 0.32 in the base
+design. Cutting C3 lowers it (D to F) but also lowers the cell's series
+capacitance, which raises R/X and flattens the hot corner's conductance.
+Raising C1 lowers the fraction as far with more series capacitance, so the
+peak ratio at the hot crossing holds (G to J). Attempt J, with the gm-stage
+pair of section 19 and the buffer sinks trimmed to 5.5 mA a side for 0.7 mA
+of supply margin, is the present design. C1 of 10.8 pF puts 0.25 of the tank
+swing across gate and source.
+
+The present design gives -4.60, -4.25, -5.09 and -5.02 dBm at tt, ss, ss_cold
+and ff, and -4.41, -5.10 and -4.16 dBm at ff hot with low supply and passives,
+ff with high passives and ss with low passives (``compression`` bench,
+``signoff sim`` at commit 9c80f19). The
+large-signal bench splits the compression as below, before (commit 5e5e49f,
+the cell of commit ba8a834) and after (commit 9c80f19). Each share is in dB of
+the 1 dB, at the nominal back-off code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cell, gm stage, buffer, before
+     - Cell, gm stage, buffer, after
+     - Tank swing at the 1 dB point, before / after
+     - Buffer loss (dB), before / after
+   * - tt
+     - 0.77, 0.12, 0.12
+     - 0.72, 0.19, 0.11
+     - 292 / 357 mV
+     - 3.21 / 2.37
+   * - ss
+     - 0.68, 0.18, 0.15
+     - 0.65, 0.20, 0.15
+     - 306 / 372 mV
+     - 3.35 / 2.46
+   * - ss_cold
+     - 0.82, 0.11, 0.08
+     - 0.78, 0.15, 0.09
+     - 250 / 321 mV
+     - 2.83 / 2.02
+   * - ff
+     - 0.83, 0.09, 0.07
+     - 0.82, 0.13, 0.07
+     - 255 / 317 mV
+     - 2.88 / 2.13
+
+
+17. DAC low bits starved at ss_cold
+===================================
+
+At ss_cold the DAC's nfet_01v8 switches, with their sources at QBIAS (0.63 to
+0.84 V) and their gates at 1.71 V, had too little gate drive once body effect
+raised their threshold. The 0.5 um LSB switch saturated, so steps that turned
+bit 0 on rose by half their weight or less near code 32, and the full
+scale fell to 185 uA against 295 uA at tt (a deck of bias, DAC and the cell's
+mirror diode, every code at the operating point). Low-Vt switches of at least
+4 um, scaled with the bit above that, keep every switch in triode: the largest
+DNL is 0.02 LSB at ss_cold and 0.003 LSB at tt. Over 10 fixed-seed mismatch
+samples of the same deck, with low-Vt switches of 1 um and sources of 8 um at
+L = 1 a unit, the largest DNL was 0.96 LSB, from source mismatch at the step
+to code 32 and from LSB switches that saturated again at the top codes. With
+the 4 um switches and the sources at L = 2 and twice the width it was at most
+0.46 LSB over 16 samples, at the step to code 32. The core bench now
+prints the DNL from the DAC's output current at every corner. In its 8
+fixed-seed mismatch samples at ss_cold the DNL spans 0.09 to 0.30 LSB and no
+step of the net conductance reverses (``signoff sim`` at commit 9c80f19).
+
+
+18. Longer sink mirror starves the DAC
+======================================
+
+The sink mirror carries about 30 % of the output noise at ss (a .noise run of
+the design of attempt J with every device's share). A mirror at L = 1 (600 um,
+diode 24 um) was tried to lower its gm. Its diode raised QBIAS so far that the
+DAC's switches lost their triode margin again: the DNL reached 1.0 LSB at
+ss_cold and 0.64 LSB at ss, and the onset at 85 C with low passives left the
+DAC's range (``signoff sim`` of ``core`` on a working copy). The mirror stays
+at L = 0.5, and the noise was met at the gm stage instead (section 19).
+
+
+19. Noise figure at 85 C after the cell resize
+==============================================
+
+The larger C1 needs more follower gm for the same cell conductance, and the
+noise of the follower and sink reaches the tank through the same divider, so
+attempt J read 14.96 dB at ss against 15 dB (``noise`` bench). In the noise
+run of section 18 the cell made 70 % of the output noise and the gm stage's
+pair 16 %, and every noise source of the tank is referred to the input through
+the pair's gm. The pair was widened from 45 um to 135 um a side at the same
+3 mA (gm 13 to 20 mS at tt), which gives 11.45 dB at ss and 9.59 dB at tt
+(``signoff sim`` at commit 9c80f19), with the gm stage's share of the
+compression unchanged within 0.02 dB.
+
