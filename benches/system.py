@@ -2,6 +2,7 @@
 #  system.py             whole resonator with its sequencer in d_cosim
 # ============================================================================
 
+import resource
 import sys
 from pathlib import Path
 
@@ -54,24 +55,27 @@ AMON  [ddone derror o6 o5 o4 o3 o2 o1 o0]
 """
 
 
-def tone(name, node, sign, start, stop, freq):
+def burst(start, stop, freq):
     """A sine burst with raised-cosine edges, half the amplitude per side."""
     gate = (f"(0.5-0.5*cos(pi*min(max((time-{start})/{RAMP},0),1)))"
             f"*(0.5-0.5*cos(pi*min(max(({stop}-time)/{RAMP},0),1)))")
-    return f"{name} {node} 0 v = {sign}{AMPLITUDE / 2}*sin(2*pi*{freq}*time)*{gate}\n"
+    return f"{AMPLITUDE / 2}*sin(2*pi*{freq}*time)*{gate}"
 
 
 def system_deck(corner, tune):
-    tones = (tone("BINP1", "sp1", "", *TONE_PASS, bench.F_PASS) + tone("BINP2", "sp", "", *TONE_STOP, bench.F_STOP)
-             + tone("BINN1", "sn1", "-", *TONE_PASS, bench.F_PASS) + tone("BINN2", "sn", "-", *TONE_STOP, bench.F_STOP))
-    # the two bursts of each side are stacked in series
-    tones = tones.replace("BINP2 sp 0", "BINP2 sp sp1").replace("BINN2 sn 0", "BINN2 sn sn1")
+    bursts = burst(*TONE_PASS, bench.F_PASS) + " + " + burst(*TONE_STOP, bench.F_STOP)
+    # One source a side carries both bursts. Two stacked sources left a node
+    # with no conductance between them, which stopped KLU's transient.
+    tones = (f"BINP sp 0 v = {bursts}\n"
+             f"BINN sn 0 v = -({bursts})\n")
     saves = "outp outn xdut.tp xdut.tn done_a error_a o6_a o5_a o4_a o3_a o2_a o1_a o0_a lq5 lq4 lq3 lq2 lq1 lq0"
     control = f"""
 {LOGIC}
 {tones}
 * KLU takes about 8 % off this, the longest run; .noise stays on the default solver
-.option klu
+* KLU keeps the pivots of its last full factorization for every later step,
+* so each pivot must be at least half its column's largest entry when chosen.
+.option klu pivrel=0.5
 
 .control
 set num_threads=1
@@ -104,7 +108,10 @@ def run(corner):
     # the whole circuit with its sequencer, one analysis in its own process
     path = corner.folder / "system.sp"
     path.write_text(system_deck(corner, codes.tune))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run_batch(path, cwd=corner.folder)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     data = readers.read_wrdata(corner.folder / "system.txt", scale="time")
 
     # d_cosim cuts steps at logic events, which leaves repeated time points
@@ -144,6 +151,7 @@ def run(corner):
     bench.figure("quiet_mv", quiet * 1e3)
     bench.figure("backoff_decay_db", decay)
     bench.figure("rejection_db", 20 * np.log10(passband / stopband))
+    bench.figure("transient_cpu_min", cpu / 60)
 
 
 bench.main(run)
