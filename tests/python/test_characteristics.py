@@ -16,9 +16,10 @@ CASES  = ROOT / "tests" / "cases" / "characteristics"
 RUN    = "test run of commit 0000000"
 
 
-def generate(folder):
-    return subprocess.run([sys.executable, str(SCRIPT), str(folder), RUN, "--limits", str(CASES / "limits.toml")],
-                          capture_output=True, text=True)
+def generate(folder, own=None):
+    own_option = ["--own", str(own)] if own else ["--no-own"]
+    return subprocess.run([sys.executable, str(SCRIPT), str(folder), RUN, "--limits", str(CASES / "limits.toml")]
+                          + own_option, capture_output=True, text=True)
 
 
 def tables(text):
@@ -87,9 +88,29 @@ def test_row_without_value():
         assert cells[2:5] == ["not measured", "not measured", ""]
 
 
+def test_own_rows_get_their_table():
+    result = generate(CASES / "run", own=CASES / "own.toml")
+    assert result.returncode == 0, result.stderr
+    binding, stretch, own = tables(result.stdout)
+    assert binding == tables(generate(CASES / "run").stdout)[0]
+    assert own == [
+        ["Largest DAC step error (ss only)", "at most 0.50 LSB", "not run at tt", "0.31 LSB, missed", "ss",
+         "extracted core", RUN],
+        ["Codes at which the net conductance does not fall", "at most 0", "0", "1, missed", "ss",
+         "extracted core", RUN],
+    ]
+
+
 # ----------------------------------------------------------------------------
 #  Inputs that must fail
 # ----------------------------------------------------------------------------
+
+def test_own_file_without_rows(tmp_path):
+    (tmp_path / "own.toml").write_text('include = "limits.toml"\n')
+    result = generate(CASES / "run", own=tmp_path / "own.toml")
+    assert result.returncode != 0
+    assert "no [[spec]] rows" in result.stderr
+
 
 def test_missing_folder(tmp_path):
     result = generate(tmp_path / "absent")
