@@ -293,3 +293,19 @@ extracted, unless a row names another run.
        mismatch both netlists give 116.43 dB, onset 34 and back-off 16. Over
        8 samples the onset spans codes 33 to 35 merged and unmerged, and 33
        to 36 with m = k alone.
+   * - R27
+     - The system transient stopped under mismatch at ss_cold (samples 1, 6
+       and 8 at 1.02, 1.68 and 1.02 us, "Timestep too small" at node INN), so
+       the search was not judged there, and the search was judged with
+       mismatch at tt only.
+     - medium
+     - Each input side is driven by one source that carries both bursts,
+       which removes a node without conductance between two stacked sources,
+       and KLU runs with pivrel 0.5. The cause and nine recorded attempts are
+       in the design failures note, section 20. Row onset_mismatch_cold
+       judges the search over 6 samples at ss_cold, as many as the CI run's
+       30 minutes leave room for.
+     - ``system`` bench at ss_cold with 8 samples (run ``r27_fix_sscold``):
+       every run ends, with searched onsets 30 to 34 at most 1 LSB from the
+       small-signal onsets; the nominal runs and 8 samples at tt, ss and ff
+       (run ``r27_fix_others``)

@@ -483,3 +483,165 @@ the pair's gm. The pair was widened from 45 um to 135 um a side at the same
 (``signoff sim`` at commit 9c80f19), with the gm stage's share of the
 compression unchanged within 0.02 dB.
 
+
+20. System transient stopped by the solver under mismatch
+=========================================================
+
+Three of eight mismatch samples of the ``system`` bench at ss_cold stopped
+with "Timestep too small" and trouble at node INN, samples 1 and 8 at 1.02 us
+and sample 6 at 1.68 us, so the search was not judged there (run
+``r27_base_sscold``, ``signoff sim signoff/ikat_qtank.toml system --corner
+ss_cold --samples 8 -j 3``). Both times are falling clock edges in the trials
+at codes 32 and 16. The nominal run and the other five samples ran to their
+end, and the deck of sample 1 ran to its end without ``.option klu``.
+
+Each input side was driven by two behavioural sources in series, one for each
+burst. The node between them had no conductance, so its row carried only the
+two branch entries. In ngspice's KLU interface every time point is refactored
+with the pivot order of the last full factorization, and the matrix is ordered
+again only when a pivot is exactly zero. With the node tolerance raised from
+1 uV to 10 uV as a diagnostic, the deck of sample 1 stopped at the same time
+with the trouble on the stacked source's branch current, after 4.3 Newton
+iterations a time point against 2.2 with one source a side at the normal
+tolerance. The error therefore lay in the source loop and showed first at INN,
+which sits at 0 V, where only the 1 uV absolute tolerance applies. Which pivot
+lost its accuracy was not traced inside ngspice.
+
+The attempts below were run by hand on the deck of sample 1 with the 20 ps
+step, one thread each, in groups of three run together (``ngspice -b`` in
+``r27_try``). CPU times compare only within a group, because the machine was
+shared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Deck
+     - Result
+     - CPU
+   * - 1
+     - KLU, stacked sources, to 1.1 us
+     - stops at 1.02 us
+     - 75 s to the stop
+   * - 2
+     - default sparse solver, to 1.1 us
+     - runs
+     - 97 s
+   * - 3
+     - KLU with pivrel 0.5, to 1.1 us
+     - runs
+     - 85 s
+   * - 4
+     - KLU, one source a side carrying both bursts, to 1.1 us
+     - runs
+     - 59 s
+   * - 5
+     - KLU, each side a current source beside 50 ohm to ground, to 1.1 us
+     - runs
+     - 62 s
+   * - 6
+     - attempt 1 with a node tolerance of 10 uV (diagnostic)
+     - stops at 1.02 us
+     - 56 s to the stop
+   * - 7
+     - default sparse solver, 5.66 us
+     - searched 32, latched 15, 10.43 dB
+     - 346 s
+   * - 8
+     - KLU, one source a side, 5.66 us
+     - the same
+     - 302 s
+   * - 9
+     - KLU with pivrel 0.5, stacked sources, 5.66 us
+     - the same
+     - 315 s
+   * - 10
+     - KLU with pivrel 0.5, one source a side, 5.66 us
+     - the same
+     - 477 s
+   * - 11
+     - default sparse solver, one source a side, 5.66 us
+     - the same
+     - 511 s
+   * - 12
+     - KLU, one source a side, 5.66 us
+     - the same
+     - 479 s
+
+Attempts 7 to 12 took the same 287 031 time points and the same Newton
+iterations, and gave the same codes and rejection. The bench now drives each
+side from one source that carries both bursts, which removes the node, and
+keeps KLU with pivrel 0.5, so that every pivot of a full factorization is at
+least half of its column's largest entry. Each part cured the stop on its
+own. Both are kept because one pivot order serves the whole transient while
+the circuit's sizes still change. The stricter pivots cost no time (attempts
+10 and 12), and KLU stays 7 to 13 % faster than the sparse solver (attempts
+7, 8, 11 and 12). Gear integration was not tried, because its damping at
+20 ps would slow the tank's growth near onset, which the search measures.
+
+With the fix every run of the same command ran to its end (run
+``r27_fix_sscold``), with the figures below. The nominal run and the samples
+that ran before gave the same figures as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ss_cold
+     - Small-signal onset
+     - Searched onset
+     - Rejection
+     - Transient CPU
+   * - nominal
+     - 31
+     - 32
+     - 10.90 dB
+     - 5.8 min
+   * - sample 1
+     - 32
+     - 32
+     - 10.43 dB
+     - 5.5 min
+   * - sample 2
+     - 29
+     - 30
+     - 10.96 dB
+     - 5.9 min
+   * - sample 3
+     - 31
+     - 32
+     - 10.32 dB
+     - 5.7 min
+   * - sample 4
+     - 30
+     - 30
+     - 10.87 dB
+     - 5.6 min
+   * - sample 5
+     - 32
+     - 32
+     - 11.06 dB
+     - 5.2 min
+   * - sample 6
+     - 32
+     - 32
+     - 10.44 dB
+     - 5.9 min
+   * - sample 7
+     - 34
+     - 34
+     - 10.93 dB
+     - 6.4 min
+   * - sample 8
+     - 32
+     - 32
+     - 10.09 dB
+     - 5.7 min
+
+The nominal runs and 8 samples at tt, ss and ff also ran to their end with
+the fix (run ``r27_fix_others``, ``signoff sim signoff/ikat_qtank.toml system
+--corner tt,ss,ff --samples 8 -j 3``), every search within 1 LSB of the
+small-signal onset. At tt the nominal run still reads onset 34, searched 34,
+ring-down 27.49 dB and rejection 10.45 dB. A transient took 5.2 to
+8.1 CPU minutes over both runs, three at a time on the shared machine. The
+search is now judged over 6 mismatch samples at ss_cold as well as at tt
+(row onset_mismatch_cold).
