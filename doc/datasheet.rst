@@ -74,7 +74,7 @@ The pins of ``ikat_qtank`` are listed below in the order of its subcircuit.
        (extracted)
    * - QCODE5 to QCODE0
      - input
-     - Q-enhancement DAC code, about 110 uA of cell current per side a step at
+     - Q-enhancement DAC code, about 160 uA of cell current per side a step at
        tt
    * - TEST
      - input

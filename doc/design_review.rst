@@ -301,11 +301,12 @@ extracted, unless a row names another run.
      - medium
      - Each input side is driven by one source that carries both bursts,
        which removes a node without conductance between two stacked sources,
-       and KLU runs with pivrel 0.5. The cause and nine recorded attempts are
+       and KLU runs with pivrel 0.5. The cause and twelve recorded attempts are
        in the design failures note, section 20. Row onset_mismatch_cold
        judges the search over 6 samples at ss_cold, as many as the CI run's
        30 minutes leave room for.
-     - ``system`` bench at ss_cold with 8 samples (run ``r27_fix_sscold``):
-       every run ends, with searched onsets 30 to 34 at most 1 LSB from the
-       small-signal onsets; the nominal runs and 8 samples at tt, ss and ff
-       (run ``r27_fix_others``)
+     - ``system`` bench at ss_cold with 8 samples on the design of commit
+       ba8a834: every run ends, with searched onsets 30 to 34 at most 1 LSB
+       from the small-signal onsets; the nominal runs and 8 samples at tt,
+       ss and ff. On the present design, 6 samples at tt and at ss_cold
+       (``signoff sim`` at commit 9335bf5)

@@ -489,9 +489,9 @@ compression unchanged within 0.02 dB.
 
 Three of eight mismatch samples of the ``system`` bench at ss_cold stopped
 with "Timestep too small" and trouble at node INN, samples 1 and 8 at 1.02 us
-and sample 6 at 1.68 us, so the search was not judged there (run
-``r27_base_sscold``, ``signoff sim signoff/ikat_qtank.toml system --corner
-ss_cold --samples 8 -j 3``). Both times are falling clock edges in the trials
+and sample 6 at 1.68 us, so the search was not judged there (``signoff sim
+signoff/ikat_qtank.toml system --corner ss_cold --samples 8 -j 3`` at commit
+ba8a834). Both times are falling clock edges in the trials
 at codes 32 and 16. The nominal run and the other five samples ran to their
 end, and the deck of sample 1 ran to its end without ``.option klu``.
 
@@ -508,8 +508,8 @@ which sits at 0 V, where only the 1 uV absolute tolerance applies. Which pivot
 lost its accuracy was not traced inside ngspice.
 
 The attempts below were run by hand on the deck of sample 1 with the 20 ps
-step, one thread each, in groups of three run together (``ngspice -b`` in
-``r27_try``). CPU times compare only within a group, because the machine was
+step, one thread each, in groups of three run together (``ngspice -b`` on
+copies of the deck). CPU times compare only within a group, because the machine was
 shared.
 
 .. list-table::
@@ -579,8 +579,8 @@ the circuit's sizes still change. The stricter pivots cost no time (attempts
 7, 8, 11 and 12). Gear integration was not tried, because its damping at
 20 ps would slow the tank's growth near onset, which the search measures.
 
-With the fix every run of the same command ran to its end (run
-``r27_fix_sscold``), with the figures below. The nominal run and the samples
+With the fix every run of the same command ran to its end (the design of
+commit ba8a834 with the bench of commit 9335bf5), with the figures below. The nominal run and the samples
 that ran before gave the same figures as before.
 
 .. list-table::
@@ -638,10 +638,15 @@ that ran before gave the same figures as before.
      - 5.7 min
 
 The nominal runs and 8 samples at tt, ss and ff also ran to their end with
-the fix (run ``r27_fix_others``, ``signoff sim signoff/ikat_qtank.toml system
---corner tt,ss,ff --samples 8 -j 3``), every search within 1 LSB of the
+the fix (``signoff sim signoff/ikat_qtank.toml system --corner tt,ss,ff
+--samples 8 -j 3``, the same design and bench), every search within 1 LSB of the
 small-signal onset. At tt the nominal run still reads onset 34, searched 34,
 ring-down 27.49 dB and rejection 10.45 dB. A transient took 5.2 to
 8.1 CPU minutes over both runs, three at a time on the shared machine. The
 search is now judged over 6 mismatch samples at ss_cold as well as at tt
 (row onset_mismatch_cold).
+
+On the present design (section 16) the same bench ran the nominal corners and
+6 samples at tt and at ss_cold to their end, with every search within 1 LSB
+of its small-signal onset (``signoff sim signoff/ikat_qtank.toml system`` at
+commit 9335bf5, 16 transients of 6.7 to 9.6 CPU minutes, six at a time beside other runs).
