@@ -147,8 +147,8 @@ they stand for the design.
      - medium
      - The wait was set to 48 cycles (960 ns) for the first cut, and cut to
        24 cycles (480 ns) after the runs of the drawn core showed the growth
-       (design failures, section 14). At ss with low passives (onset 52) the
-       search reads 53, within one LSB.
+       (design failures, section 14). At ss with low passives (onset 45 since
+       the compression repair) the search reads 46, within one LSB.
      - ``sequencer`` bench (trial timing); ``system`` bench
    * - S4
      - An onset measured at 1950 MHz reads about 2 LSB high, because the tank
@@ -161,10 +161,11 @@ they stand for the design.
    * - S5
      - The ERROR window has no margin beyond the designed onset range.
      - medium
-     - Corner onsets lie at codes 27 to 40, at least 15 codes inside the
-       window. At ss, 85 C, with low passives the onset reaches 52 and one
-       mismatch sample 54 (``make crossings``), listed in ``signoff/pending``.
-       Every bench fails when onset-1, onset or onset+1 would set ERROR.
+     - Corner onsets lie at codes 22 to 36. At ss, 85 C, with low passives
+       the onset reaches 45 and one mismatch sample 47 (``make crossings`` at
+       commit 9c80f19), so every corner and crossing keeps onset-1 and onset+1
+       at least 8 codes inside the window (R24). Every bench fails when
+       onset-1, onset or onset+1 would set ERROR.
      - every bench that searches
 
 3. Review of the first cut
@@ -193,9 +194,8 @@ extracted, unless a row names another run.
        follower's gate and source (0.49 before), followers of 240 um a side at
        L = 0.2 um, buffer followers of 300 um a side (loss 3.2 dB at tt, 4.6
        before) and a back-off of 17/32. The compression point rose from
-       -10.7 to -12.8 dBm to -6.9 to -8.0 dBm, still short of -6 dBm. Three
-       recorded attempts and the analysis are in the design failures note,
-       section 9, and the row stays in ``signoff/pending``.
+       -10.7 to -12.8 dBm to -6.9 to -8.0 dBm, still short of -6 dBm (design
+       failures note, section 9). R21 closes the row.
      - ``largesignal`` and ``compression`` benches at every corner
    * - R13
      - The noise figure took the source at the simulation temperature, about
@@ -261,6 +261,53 @@ extracted, unless a row names another run.
        codes 2 to 29.
      - ``response`` and ``stability`` benches on the extracted core at every
        corner; ``make crossings``
+
+4. Review of the drawn core, the model and the datasheet
+========================================================
+
+The review of the drawn core re-ran CI on a clean clone, measured compression
+at tt with an independent deck on the extracted core, re-ran the compression
+bench's deck with a changed buffer, and added mismatch runs of the core and
+system benches at ss_cold. Figures below come from ``signoff sim`` runs of the
+present design unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R21
+     - The compression row was listed as out of reach while its largest
+       levers were untried: 4.9 mA of the 20 mA was unused at tt, and every
+       attempt had changed only the cell.
+     - high
+     - The buffer's followers are 600 um a side at 5.5 mA a side (loss
+       2.37 dB at tt, 3.21 before), the cell's followers 360 um at L = 0.3,
+       C1 is 10.8 pF against C3 of 1.6 pF, so 0.25 of the tank swing reaches
+       the followers' gate and source (0.32 before), the DAC's LSB is 6.7 uA
+       and the fixed MIM 4 um. The gm stage's pair is 135 um a side for the
+       noise figure at 85 C. Ten attempts, ranked by the compression bench
+       at ff and ss_cold, are in the design failures note, section 16.
+       Supply current 19.29 mA at tt. Output P1dB -4.60, -4.25, -5.09 and
+       -5.02 dBm at tt, ss, ss_cold and ff, and -4.41, -5.10 and -4.16 dBm at
+       the three crossings (``signoff sim`` at commit 9c80f19).
+     - ``compression`` bench at every corner and crossing; ``current`` bench
+       at tt; ``stability`` bench (18.3 mS least at ss_cold)
+   * - R22
+     - The attempts were ranked by a cell-only estimate that leaves out the
+       gm stage and buffer.
+     - medium
+     - The ``largesignal`` bench raises the input drive to the output's 1 dB
+       point and splits the fall into the cell (net conductance rise), the gm
+       stage (the rest of the fall from input pins to tank) and the buffer
+       (tank to output). The shares before and after are tabled in the design
+       failures note, section 16 (cell 0.72 to 0.82 dB of the 1 dB now).
+     - ``largesignal`` bench at every corner (``cell_share_db``,
+       ``gm_share_db``, ``buffer_share_db``)
    * - R23
      - The model kept the gm stage and buffer linear, so its output P1dB read
        1.3 to 2.4 dB above the extracted core's (model against transistors
@@ -271,12 +318,24 @@ extracted, unless a row names another run.
        k_gm and k_buffer fitted at every corner from block transients at
        1950 MHz at three amplitudes. The ``model`` bench sweeps the model and
        the transistors at the nominal back-off code with the compression
-       bench's sweep. At commit 6c6de5a (``signoff sim``, not a CI run) the
-       model reads -6.62, -6.61, -7.76 and -7.06 dBm against -7.10, -6.90,
-       -7.99 and -7.66 dBm at tt, ss, ss_cold and ff, 0.23 to 0.60 dB high.
+       bench's sweep. On the present design (``signoff sim`` at commit
+       9c80f19) the model reads -3.98, -3.80, -4.66 and -4.73 dBm against
+       -4.37, -4.25, -4.97 and -5.02 dBm at tt, ss, ss_cold and ff, 0.29 to
+       0.45 dB high (0.23 to 0.60 dB on the design of commit ba8a834).
      - ``model`` bench at every corner (row model_compression, figure
        ``p1db_error_db``, at most 1 dB); unit tests of the fit and of the
        compiled model's stages (``tests/python/test_model.py``)
+   * - R24
+     - An unmet margin was dropped from the open items: at ss, 85 C, low
+       passives the onset was code 52 and one mismatch sample 54, three codes
+       below the window top with one LSB of search error, not four.
+     - medium
+     - The DAC's LSB of 6.7 uA and the cell of R21 put that crossing's onset
+       at code 45, searched 46, and 44 to 47 over 8 mismatch samples. Every
+       corner and crossing lies between codes 21 and 45, so onset-1 and
+       onset+1 stay at least 8 codes inside codes 12 to 56.
+     - ``core`` and ``supply`` benches at the crossings (``make crossings``)
+       and the ``system`` bench there, at commit 9335bf5
    * - R25
      - The finger merge wrote m = k alone, so each merged device took one
        mismatch draw with the sigma of a single finger, 8.9 times too large
@@ -287,12 +346,26 @@ extracted, unless a row names another run.
        by sqrt(l w mult), so the nominal figures are unchanged.
      - ``supply`` bench at tt, mismatch sample 1 (``signoff sim
        signoff/ikat_qtank.toml supply --corner tt --samples 2``). The merge
-       of commit c207ce8 gives a supply rejection of 92.04 dB with onset 34
+       of commit ea00837 gives a supply rejection of 92.04 dB with onset 34
        and back-off 16, the merge of commit ba8a834 (m = k alone) 92.45 dB,
        35 and 17, and the unmerged extraction 88.70 dB, 33 and 16. Without
        mismatch both netlists give 116.43 dB, onset 34 and back-off 16. Over
        8 samples the onset spans codes 33 to 35 merged and unmerged, and 33
        to 36 with m = k alone.
+   * - R26
+     - The DAC's low bits lost most of their weight at ss_cold, where the LSB
+       switch (nfet_01v8, 0.5 um, source at QBIAS) saturated, and two of 8
+       mismatch samples of the core bench had codes whose net conductance did
+       not fall.
+     - high
+     - Low-Vt switches of at least 4 um, scaled with the bit above that, and
+       the sources at L = 2 and twice the width. The core bench prints the
+       DNL of the DAC's output current, 0.02 LSB at ss_cold and at most
+       0.30 LSB over 8 mismatch samples there. The design failures note,
+       section 17, has the cause and the runs.
+     - ``core`` bench at every corner (row dac_dnl, at most 0.5 LSB) and
+       with 8 mismatch samples at ss_cold (row core_monotonic_mismatch); the
+       DAC fault still fails core_monotonic
    * - R27
      - The system transient stopped under mismatch at ss_cold (samples 1, 6
        and 8 at 1.02, 1.68 and 1.02 us, "Timestep too small" at node INN), so

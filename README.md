@@ -250,7 +250,7 @@ The top level `ikat_qtank` (`spice/ikat_qtank.spice`) has the ports below.
 | OUTP, OUTN | output | into 100 ohm differential |
 | IREF | input | 50 uA bench reference current into the bias mirror |
 | TUNE4 to TUNE0 | input | switched-MIM bank code, about 27 fF differential a step extracted |
-| QCODE5 to QCODE0 | input | Q-enhancement DAC code, about 110 uA of cell current per side a step at tt |
+| QCODE5 to QCODE0 | input | Q-enhancement DAC code, about 160 uA of cell current per side a step at tt |
 | TEST | input | test mode; the detector and comparator draw no current while it is low |
 | KICK | input | a rising edge rings the tank with a single pulse of about 0.25 ns |
 | HOLD_RST | input | resets the detector's hold capacitors |
