@@ -118,9 +118,19 @@ sequencer:
 	bash verif/run_sequencer.sh
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORE_JOBS := 2
 
+# The drawn core's short configuration runs beside the whole resonator's, on
+# cores that the latter leaves idle near its end; each log is printed whole.
 signoff: netlists cosim $(OSDI) $(CORE_PEX)
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || exit 1; done
+	@mkdir -p build
+	@pids=""; for config in $(CONFIGS); do \
+	    jobs=$(JOBS); case $$config in *qtank_core.toml) jobs=$(CORE_JOBS);; esac; \
+	    $(SIGNOFF) run $$config -j $$jobs > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 pending:
 	@echo "---- signoff/pending: open items ----"

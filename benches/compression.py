@@ -15,12 +15,13 @@ from qtank import bench, measure
 def run(corner):
     tank, codes = bench.searched_tank(corner, "compression bench")
 
-    results = []
-    curves = []
+    # Neighbouring onsets often back off to the same code, which is swept once.
+    sweeps = {}
     for qcode in codes.neighbours:
-        pin, pout = bench.compression_sweep(lambda amplitude: tank.tone(qcode, codes.tune, amplitude))
-        curves.append((pin, pout))
-        results.append({"op1db": measure.compression_point(pin, pout)})
+        if qcode not in sweeps:
+            sweeps[qcode] = bench.compression_sweep(lambda amplitude: tank.tone(qcode, codes.tune, amplitude))
+    curves = [sweeps[qcode] for qcode in codes.neighbours]
+    results = [{"op1db": measure.compression_point(pin, pout)} for pin, pout in curves]
     bench.report_worst(results, "op1db", "op1db", "dbm", min)
 
     # curve for the datasheet plot, at the nominal back-off code
