@@ -326,7 +326,7 @@ so the model meets the block's fall near the 1 dB swing and not only at small
 signal.
 
 The fitted values at each corner's own codes are listed below, from the
-``model`` testbench of the CI run of commit 2a0f603, with the gain error that
+``model`` testbench of the CI run of commit 5763904, with the gain error that
 the model_agreement row judges.
 
 .. list-table::
@@ -339,55 +339,49 @@ the model_agreement row judges.
      - ss_cold
      - ff
    * - Tuning code, back-off code
-     - 15, 16
-     - 6, 19
-     - 6, 15
-     - 26, 13
+     - 12, 14
+     - 4, 17
+     - 4, 11
+     - 22, 11
    * - gm (mS)
-     - 5.60
-     - 4.54
-     - 5.29
-     - 7.00
+     - 8.39
+     - 7.31
+     - 9.02
+     - 10.28
    * - l (nH), r_coil (ohm)
-     - 3.016, 4.96
-     - 3.012, 5.06
-     - 3.006, 5.15
-     - 3.013, 5.02
+     - 3.005, 5.07
+     - 2.997, 5.18
+     - 2.993, 5.27
+     - 3.006, 5.10
    * - c_fixed (pF), c_bit0 (fF)
-     - 1.870, 19.7
-     - 2.054, 23.2
-     - 2.051, 23.4
-     - 1.698, 16.6
+     - 1.932, 19.7
+     - 2.104, 23.2
+     - 2.095, 23.4
+     - 1.763, 16.6
    * - Cell conductance at the back-off code (mS)
-     - 2.58
      - 2.61
-     - 2.53
-     - 2.52
-   * - k_large (1/V\ :sup:`2`)
-     - 0.60
-     - 0.45
-     - 0.83
-     - 0.85
+     - 2.62
+     - 2.39
+     - 2.58
    * - Buffer gain into 100 ohm (dB), r_out (ohm)
-     - -3.20, 35.6
-     - -3.35, 39.7
-     - -2.83, 32.1
-     - -2.89, 28.3
+     - -2.37, 23.7
+     - -2.46, 26.8
+     - -2.02, 21.1
+     - -2.13, 18.7
    * - Gain at 1950 MHz, model and transistors (dB)
-     - 8.71, 8.71
-     - 7.21, 7.21
-     - 9.48, 9.22
-     - 10.96, 10.93
+     - 13.68, 13.65
+     - 13.07, 13.05
+     - 14.39, 14.35
+     - 15.74, 15.70
    * - Gain error (dB)
-     - 0.006
-     - 0.000
-     - 0.26
-     - 0.03
+     - 0.039
+     - 0.021
+     - 0.047
+     - 0.040
 
-The model's compression is listed below, from the ``model`` testbench at
-commit 6c6de5a (``signoff sim`` at tt, ss, ss_cold and ff, not a CI run). The
-transistor figures are those of the extracted core at the nominal back-off
-code. The model_compression row limits the error to 1 dB.
+The model's compression is listed below from the same run. The transistor
+figures are those of the extracted core at the nominal back-off code. The
+model_compression row limits the error to 1 dB.
 
 .. list-table::
    :header-rows: 1
@@ -399,40 +393,40 @@ code. The model_compression row limits the error to 1 dB.
      - ss_cold
      - ff
    * - Back-off code
-     - 16
-     - 19
-     - 15
-     - 13
+     - 14
+     - 17
+     - 11
+     - 11
    * - k_large (1/V\ :sup:`2`)
-     - 0.60
-     - 0.45
-     - 0.83
-     - 0.85
+     - 0.34
+     - 0.26
+     - 0.53
+     - 0.51
    * - k_gm (1/V\ :sup:`2`)
-     - 1.72
-     - 1.82
-     - 2.27
-     - 2.20
+     - 4.52
+     - 3.82
+     - 5.24
+     - 6.47
    * - k_buffer (1/V\ :sup:`2`)
-     - 0.155
-     - 0.181
-     - 0.148
-     - 0.133
+     - 0.095
+     - 0.120
+     - 0.094
+     - 0.079
    * - Output 1 dB compression, model (dBm)
-     - -6.62
-     - -6.61
-     - -7.76
-     - -7.06
+     - -3.98
+     - -3.80
+     - -4.66
+     - -4.73
    * - Output 1 dB compression, extracted core (dBm)
-     - -7.10
-     - -6.90
-     - -7.99
-     - -7.66
+     - -4.37
+     - -4.25
+     - -4.97
+     - -5.02
    * - Error (dB)
-     - 0.48
+     - 0.39
+     - 0.45
+     - 0.31
      - 0.29
-     - 0.23
-     - 0.60
 
 The bank and loss fits are set to be exact at the chosen tuning code, so the
 model's error grows away from it. ``make model`` carries the model over all 32
@@ -441,9 +435,9 @@ says the tank oscillates, and compares six code pairs that no testbench
 visits with transistor runs.
 
 The sweep's results are listed below (``make model`` with the design of commit
-2a0f603 and the ring test of the commit after it). The errors are the largest
-over the six code pairs of a corner, and the model's onset comes from its own
-ring test after a kick.
+9c80f19, run by ``make plots``). The errors are the largest over the code
+pairs of a corner, six where none falls on the chosen tuning code, and the
+model's onset comes from its own ring test after a kick.
 
 .. list-table::
    :header-rows: 1
@@ -454,35 +448,39 @@ ring test after a kick.
      - ss
      - ss_cold
      - ff
+   * - Code pairs compared
+     - 6
+     - 6
+     - 6
+     - 5
    * - Peak frequency error (MHz)
-     - 7.1
-     - 7.5
-     - 8.1
-     - 9.2
+     - 7.4
+     - 6.3
+     - 5.2
+     - 6.8
    * - Peak gain error (dB)
+     - 0.29
      - 0.20
-     - 0.20
-     - 0.56
-     - 0.75
+     - 0.41
+     - 0.63
    * - Loaded Q error
      - 5.3 %
-     - 2.8 %
-     - 4.2 %
-     - 7.1 %
+     - 2.3 %
+     - 2.0 %
+     - 4.4 %
    * - Onset at the chosen tuning code, model and transistors
-     - 34, 34
-     - 40, 40
-     - 31, 31
-     - 27, 27
+     - 29, 29
+     - 36, 36
+     - 23, 23
+     - 22, 22
    * - Model onset over the tuning codes
-     - 23 to 54
-     - 32 to none
-     - 25 to none
-     - 16 to 30
+     - 21 to 50
+     - 31 to none
+     - 20 to 52
+     - 14 to 26
 
-"None" means that no DAC code reaches onset at tuning codes 16 and up at ss
-and 20 and up at ss_cold, where the model's centre frequency lies below
-1840 MHz.
+"None" means that no DAC code reaches onset at tuning codes 14 and up at ss,
+where the model's centre frequency lies at 1840 MHz or below.
 
 The model leaves out noise, the supply and its ripple, common-mode behaviour,
 the test-mode blocks (detector, comparator and kick) and the sequencer. The
@@ -500,24 +498,24 @@ folders of the testbenches and of the model sweep.
 .. figure:: response.png
 
    Gain from the input pins into 100 ohm at each corner's back-off code,
-   extracted core, from ``make plots`` with the design of commit 2a0f603.
+   extracted core, from ``make plots`` with the design of commit 9c80f19.
 
 .. figure:: conductance.png
 
    Net tank conductance at f0 against QCODE in the core testbench at every
-   corner, extracted core, from ``make plots`` with the design of commit 2a0f603.
+   corner, extracted core, from ``make plots`` with the design of commit 9c80f19.
 
 .. figure:: compression.png
 
    Output against input power at the corner with the lowest compression point
    and its nominal back-off code, with the 1 dB point marked, extracted core,
-   from ``make plots`` with the design of commit 2a0f603.
+   from ``make plots`` with the design of commit 9c80f19.
 
 .. figure:: tuning.png
 
    Centre frequency of the behavioural model against TUNE at every corner,
    at the back-off code, from the model sweep of ``make plots`` with the
-   design of commit 2a0f603.
+   design of commit 9c80f19.
 
 .. figure:: core_layout.png
 

@@ -376,8 +376,9 @@ present design unless a row names another run.
        which removes a node without conductance between two stacked sources,
        and KLU runs with pivrel 0.5. The cause and twelve recorded attempts are
        in the design failures note, section 20. Row onset_mismatch_cold
-       judges the search over 6 samples at ss_cold, as many as the CI run's
-       30 minutes leave room for.
+       judges the search over 5 samples at ss_cold, listed first among the
+       own rows so that its runs start early, which the CI run's 30 minutes
+       leave room for.
      - ``system`` bench at ss_cold with 8 samples on the design of commit
        ba8a834: every run ends, with searched onsets 30 to 34 at most 1 LSB
        from the small-signal onsets; the nominal runs and 8 samples at tt,

@@ -643,8 +643,9 @@ the fix (``signoff sim signoff/ikat_qtank.toml system --corner tt,ss,ff
 small-signal onset. At tt the nominal run still reads onset 34, searched 34,
 ring-down 27.49 dB and rejection 10.45 dB. A transient took 5.2 to
 8.1 CPU minutes over both runs, three at a time on the shared machine. The
-search is now judged over 6 mismatch samples at ss_cold as well as at tt
-(row onset_mismatch_cold).
+search is now judged over mismatch samples at ss_cold as well as at tt (row
+onset_mismatch_cold, 5 samples, as many as the CI run's 30 minutes leave room
+for once the row comes first among the own rows).
 
 On the present design (section 16) the same bench ran the nominal corners and
 6 samples at tt and at ss_cold to their end, with every search within 1 LSB

@@ -34,8 +34,8 @@ back-off sets normal operation.
 ## 1. Results
 
 Every figure in the first two tables comes from one CI run, `make test` on a
-clean clone of commit 2a0f603 (`signoff run` on `signoff/ikat_qtank.toml` and
-`signoff/qtank_core.toml`, verdicts SIGNOFF OPEN and SIGNOFF PASS). The
+clean clone of commit 2d07725 (`signoff run` on `signoff/ikat_qtank.toml` and
+`signoff/qtank_core.toml`, verdicts SIGNOFF PASS and SIGNOFF PASS). The
 datasheet (`doc/datasheet.rst`) carries the same figures with the typical
 value beside each worst one.
 The core (negative-resistance cell and tuning bank) is drawn, and every
@@ -43,169 +43,174 @@ whole-resonator bench simulates its extraction: signoff's C-only extraction
 with its parallel fingers merged (`layout/merge_fingers.py`), plus the part of
 the followers' p-well junction that the extraction leaves out. The other blocks
 are simulated from their schematics with estimated routing in the top level,
-and only the model row comes from the model. Each figure is the worst over the corners
-tt (1.80 V, 27 C), ss (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff (1.89 V,
--40 C), at the worst of the three back-off codes that onset-1, onset and
-onset+1 give, unless the row names fewer corners.
+and only the model rows come from the model. Each figure is the worst over the
+corners tt (1.80 V, 27 C), ss (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff
+(1.89 V, -40 C), at the worst of the three back-off codes that onset-1, onset
+and onset+1 give, unless the row names fewer corners.
 
 | Row | Limit | Result | Where | View |
 |---|---|---|---|---|
-| Peak offset from 1950 MHz | at most 10 MHz | 3.26 MHz | ff | extracted core |
-| Rejection at 2110 MHz | at least 8 dB | 10.12 dB | tt | extracted core |
-| Gain at 1950 MHz, input pins to 100 ohm | at least 3 dB | 7.21 dB | ss | extracted core |
-| Noise figure at 1950 MHz (source at 290 K) | at most 15 dB | 13.80 dB | ss | extracted core |
-| Output 1 dB compression | at least -6 dBm | -7.99 dBm, **missed** (-6.90 to -7.99 over the corners) | ss_cold | extracted core |
-| VDD to output at 100 MHz, 8 mismatch samples a corner | at least 30 dB | 83.6 dB | ss, sample 3 | extracted core |
-| Searched onset against small-signal onset | at most 1 LSB | 1 LSB | ss, ss_cold | extracted core |
+| Peak offset from 1950 MHz | at most 10 MHz | 5.18 MHz | ss_cold | extracted core |
+| Rejection at 2110 MHz | at least 8 dB | 9.64 dB | ff | extracted core |
+| Gain at 1950 MHz, input pins to 100 ohm | at least 3 dB | 13.05 dB | ss | extracted core |
+| Noise figure at 1950 MHz (source at 290 K) | at most 15 dB | 11.45 dB | ss | extracted core |
+| Output 1 dB compression | at least -6 dBm | -5.09 dBm | ss_cold | extracted core |
+| VDD to output at 100 MHz, 8 mismatch samples a corner | at least 30 dB | 84.7 dB | ff, sample 5 | extracted core |
+| Searched onset against small-signal onset | at most 1 LSB | 1 LSB | ss | extracted core |
 | The same with 6 mismatch samples | at most 1 LSB | 1 LSB | tt | extracted core |
-| Ring-down at the back-off code | at least 0 dB | 24.4 dB | ss | extracted core |
-| Supply current, test mode off | at most 20 mA | 15.14 mA | tt only | extracted core |
-| Whole circuit with sequencer, rejection | at least 8 dB | 10.45 dB at tt, 10.44 dB worst | ff | extracted core |
-| Common-mode conductance at code 63 | at least 0 mS | 10.47 mS | ss_cold | extracted core |
+| The same with 5 mismatch samples at ss_cold (own row) | at most 1 LSB | 1 LSB | ss_cold | extracted core |
+| Ring-down at the back-off code | at least 0 dB | 22.1 dB | ss | extracted core |
+| Supply current, test mode off | at most 20 mA | 19.29 mA | tt only | extracted core |
+| Whole circuit with sequencer, rejection | at least 8 dB | 10.93 dB at tt, 10.57 dB worst | ss_cold | extracted core |
+| Common-mode conductance at code 63 | at least 0 mS | 18.3 mS | ss_cold | extracted core |
+| DAC DNL from its output current (own row) | at most 0.5 LSB | 0.020 LSB | ss_cold | extracted core |
+| Net conductance steps that do not fall, 8 mismatch samples (own row) | 0 | 0 | ss_cold | extracted core |
 | Drawn core: peak offset, DRC, LVS (`signoff/qtank_core.toml`) | at most 10 MHz, 0, match | met, 0, match | every corner | extracted core |
-| Model gain at 1950 MHz against transistors | at most 1 dB | 0.26 dB | ss_cold | model against extracted core |
+| Model gain at 1950 MHz against transistors | at most 1 dB | 0.047 dB | ss_cold | model against extracted core |
+| Model P1dB against transistors (own row) | at most 1 dB | 0.45 dB | ss | model against extracted core |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL |
 | Sequencer flow: violations, setup and hold slack slow, fast | 0, 0 ns | 0; 8.12, 1.04; 13.42, 0.21 ns | ss 1.60 V 100 C, ff 1.95 V -40 C | routed |
-| Stretch: rejection at 2110 MHz | at least 12 dB | 10.12 dB, missed | tt | extracted core |
-| Stretch: noise figure | at most 10 dB | 13.80 dB, missed | ss | extracted core |
+| Stretch: rejection at 2110 MHz | at least 12 dB | 9.64 dB, missed | ff | extracted core |
+| Stretch: noise figure | at most 10 dB | 11.45 dB, missed (9.59 dB at tt) | ss | extracted core |
 
 The same run gave these working figures.
 
 | Figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| Onset code, small-signal | 34 | 40 | 31 | 27 |
-| Onset code, searched by the sequencer | 34 | 41 | 32 | 27 |
-| Back-off code | 16 | 19 | 15 | 13 |
-| Tuning code | 15 | 6 | 6 | 26 |
-| Loaded Q over the three back-off codes | 19.1 to 20.7 | 20.1 to 21.5 | 20.4 | 19.1 to 21.1 |
-| Gain at 1950 MHz, worst back-off code (dB) | 8.71 | 7.21 | 9.22 | 10.93 |
-| Output 1 dB compression, worst back-off code (dBm) | -7.30 | -6.90 | -7.99 | -7.97 |
-| Noise figure (dB) | 11.33 | 13.80 | 10.34 | 8.60 |
-| Peak cell conductance over the tank loss (core bench) | 1.29 | 1.18 | 1.22 | 1.42 |
+| Onset code, small-signal | 29 | 36 | 23 | 22 |
+| Onset code, searched by the sequencer | 29 | 37 | 23 | 22 |
+| Back-off code | 14 | 17 | 11 | 11 |
+| Tuning code | 12 | 4 | 4 | 22 |
+| Loaded Q over the three back-off codes | 20.4 to 22.4 | 22.0 to 23.8 | 19.7 to 22.2 | 18.2 to 20.5 |
+| Gain at 1950 MHz, worst back-off code (dB) | 13.65 | 13.05 | 14.35 | 14.65 |
+| Output 1 dB compression, worst back-off code (dBm) | -4.60 | -4.25 | -5.09 | -5.02 |
+| Noise figure (dB) | 9.59 | 11.45 | 7.77 | 6.87 |
+| Peak cell conductance over the tank loss (core bench) | 1.34 | 1.16 | 1.52 | 1.57 |
+| DAC LSB (uA) | 6.46 | 6.42 | 6.19 | 6.49 |
 
-The open rows and budgets are listed in `signoff/pending`, which `make test`
-prints. The compression row is missed by 0.9 to 2.0 dB at every corner, and
-its three attempts and their analysis are recorded in `doc/failures.rst`,
-section 9; its best figure is -6.90 dBm at ss and its worst -7.99 dBm at
-ss_cold. All three planted faults were caught in the same run: the sequencer
-that keeps its bit (sequencer bench), the gm stage's coupling MIMs at a
-hundredth (gain), and the DAC's bit-4 source drawn at the size of bit 5
-(`core_monotonic`, a step that does not fall at three of the four corners). The drawn core
-(`doc/core_layout.png`, 48 241 um2) passes DRC in the kit's KLayout deck and in
-Magic, matches its schematic in LVS, and the layout fault (one bank unit left
-out of the array) fails LVS as it should.
+`signoff/pending` holds one item, the CPU budget of a system run (5 minutes
+planned, 7.5 to 8.6 CPU minutes in this CI run with up to eight runs at a time);
+`make test` prints it. All three planted faults were caught in the same run:
+the sequencer that keeps its bit (sequencer bench), the gm stage's coupling
+MIMs at a hundredth (gain), and the DAC's bit-4 source drawn at the size of
+bit 5 (`core_monotonic`). The drawn core (`doc/core_layout.png`, 55 894 um2)
+passes DRC in the kit's KLayout deck and in Magic, matches its schematic in
+LVS, and the layout fault (one bank unit left out of the array) fails LVS as
+it should.
 
-The large-signal bench splits the compression into its causes at the back-off
-code. The first cut was run with the same bench at commit 5c69ef2 (schematic
-core), and the present design with `signoff sim` at commit d54a06c (extracted
-core). The tank swing is peak differential at a 12.2 % rise of the net tank
-conductance, and the estimate refers it to the output through the buffer's
-loss. The compression bench reads 0.9 to 2.0 dB lower than this estimate,
-because it also takes the gm stage and the buffer at large signal and the worst
-of the three back-off codes.
+The output compression row, missed by 0.9 to 2.0 dB until commit ba8a834, is
+met with 0.9 dB to spare at the worst corner. The buffer takes most of the supply room
+(followers of 600 um a side at 5.5 mA a side, loss 2.37 dB at tt against
+3.21), the cell's followers are 360 um at L = 0.3, and C1 of 10.8 pF against C3
+of 1.6 pF puts 0.25 of the tank swing across each follower's gate and source
+(0.32 before). The DAC's LSB rose to 6.7 uA so that the onset at 85 C with low
+passives stays inside the window, and the gm stage's pair was widened to
+135 um for the noise figure at 85 C. The attempts and their ranking are in
+`doc/failures.rst`, section 16. The large-signal bench splits the 1 dB of
+compression at the compression bench's 1 dB point (nominal back-off code)
+between the cell, the gm stage and the buffer. The figures below come from
+`signoff sim` of `largesignal`, before at commit 5e5e49f (the cell and buffer
+of commit ba8a834) and after at commit 9c80f19, which has the sizes of the CI
+run.
 
-| Corner | Tank swing at 1 dB, first cut / now | Buffer loss (dB) | Gate-source fraction | gm/I (1/V) | c | Estimate (dBm) |
-|---|---|---|---|---|---|---|
-| tt | 234 / 336 mV | 4.55 / 3.21 | 0.50 / 0.32 | 14.0 / 16.4 | 0.079 / 0.085 | -10.3 / -5.8 |
-| ss | 242 / 377 mV | 5.15 / 3.35 | 0.50 / 0.32 | 12.8 / 13.9 | 0.082 / 0.089 | -10.6 / -5.1 |
-| ss_cold | 190 / 278 mV | 4.47 / 2.83 | 0.51 / 0.32 | 17.3 / 18.5 | 0.086 / 0.094 | -11.9 / -7.1 |
-| ff | 156 / 283 mV | 3.56 / 2.88 | 0.50 / 0.32 | 21.2 / 20.1 | 0.086 / 0.082 | -12.7 / -6.9 |
+| Corner | Shares cell, gm stage, buffer (dB), before / after | Tank swing at 1 dB, before / after | Buffer loss (dB), before / after | Gate-source fraction, after | Output P1dB, large-signal (dBm), before / after |
+|---|---|---|---|---|---|
+| tt | 0.77, 0.12, 0.12 / 0.72, 0.19, 0.11 | 292 / 357 mV | 3.21 / 2.37 | 0.25 | -7.02 / -4.43 |
+| ss | 0.68, 0.18, 0.15 / 0.65, 0.20, 0.15 | 306 / 372 mV | 3.35 / 2.46 | 0.25 | -6.79 / -4.20 |
+| ss_cold | 0.82, 0.11, 0.08 / 0.78, 0.15, 0.09 | 250 / 321 mV | 2.83 / 2.02 | 0.25 | -7.98 / -5.00 |
+| ff | 0.83, 0.09, 0.07 / 0.82, 0.13, 0.07 | 255 / 317 mV | 2.88 / 2.13 | 0.25 | -7.84 / -5.20 |
 
-`signoff run --release` on commit 2a0f603 (outside CI, 36.5 minutes for both
-configurations beside the plot runs) ended SIGNOFF FAIL on
-`signoff/ikat_qtank.toml`, because a release takes no open row and the
-compression row is open, and SIGNOFF PASS on `signoff/qtank_core.toml`.
+`signoff run --release` on commit 2d07725 (outside CI, both configurations
+side by side in the CI run's clone, 27.0 minutes for `signoff/ikat_qtank.toml`
+and 7.1 minutes for `signoff/qtank_core.toml`) ended SIGNOFF PASS on both. The
+one open item in `signoff/pending`, the CPU budget of a system run, is a
+budget of the project's own and not a row of the sign-off.
 
-The CI run of commit 2a0f603 took 28.5 minutes (1712 s) of wall time on
+The CI run of commit 2d07725 took 24.8 minutes (1491 s) of wall time on
 8 cores from the start of `.ci/run` to its end, alone on the machine, within
-the 30 minutes aimed at. The CI run of commit 1bf11a3, which changed the model
-sweep's ring test and the documents, took 25.0 minutes (1499 s) alone, and
-that of commit d3a492f, which takes the datasheet's verdicts from signoff's
-report, 23.5 minutes (1409 s); both gave the same verdicts and figures. One system transient at tt (whole circuit with the
-sequencer in d_cosim, 5.66 us, drawn core) took 7.7 CPU minutes on one thread
-(`signoff sim` with the design of that commit, beside two other single-thread
-runs), against 5 minutes planned; `signoff/pending` keeps that budget open
-with its three attempts (`doc/failures.rst`, section 14). Before the listen
-was cut from 48 to 24 cycles, the system run took 17.8 CPU minutes and CI
-51.7 minutes (commit bc298b7, alone) and 53.9 minutes (commit d54a06c).
+the 30 minutes aimed at. It runs 15 system transients (the four corners, six
+mismatch samples at tt and five at ss_cold), which the sign-off starts in the
+order of its rows, so the ss_cold samples come first among the own rows, and
+the drawn core's configuration runs beside the whole resonator's. The CI run of
+commit 5763904, the same design with three ss_cold samples, took 23.6 minutes,
+and that of commit d82f5cf, with six ss_cold samples listed last, the drawn
+core's configuration run after the whole resonator's and every back-off code
+of the compression bench swept even where two are equal, took 35.4 minutes.
+One system transient at tt took 8.1 CPU minutes on one thread in the CI run of
+commit 2d07725, against 5 minutes planned; `signoff/pending` keeps that budget
+open with its three attempts (`doc/failures.rst`, section 14).
 
-Three crossing corners were run outside CI (`make crossings`, `make sequence`,
-`benches/crossings.toml`) on commit d54a06c with the drawn core, except the
-response and core rows, which come from commit aacfef7 before the buffer's gate
-resistors were added (their onsets then read 2 codes lower at 85 C), and
-except the system rows at the two 85 C crossings, which were run with the
-24-cycle listen of commit 2a0f603 (`signoff sim` of `system`): ff at 1.71 V
-and 85 C with low passives, ff at 1.89 V and -40 C with high passives, and ss
-at 1.71 V and 85 C with low passives.
+Three crossing corners were run outside CI with `signoff sim` of
+`benches/crossings.toml`: ff at 1.71 V and 85 C with low passives, ff at
+1.89 V and -40 C with high passives, and ss at 1.71 V and 85 C with low
+passives. The response, core, noise, stability, compression and supply
+benches ran at commit 9c80f19 and the system bench at commit 9335bf5, which
+changed only the system bench's sources and solver options. The current bench
+was not run at the crossings, as its row is judged at tt.
 
 | Figure | ff, 1.71 V, 85 C | ff, high passives | ss, low passives |
 |---|---|---|---|
-| Small-signal onset (stability bench) | 44 | 24 | 52 |
-| Onset over 8 mismatch samples (supply bench) | 42 to 45 | 23 to 26 | 50 to 54 |
-| Tuning code | 26 | 6 | 26 |
-| Gain, rejection (dB), response bench | 6.66, 10.10 | 10.45, 9.28 | 7.43, 10.94 |
-| Peak offset (MHz) | 5.09 | 4.82 | 2.61 |
-| Output 1 dB compression (dBm) | -7.23, missed | -7.58, missed | -6.87, missed |
-| Supply rejection, worst of 8 samples (dB) | 85.6 | 83.8 | 81.0 |
-| Common-mode conductance at code 63 (mS) | 26.1 | 14.4 | 19.4 |
-| System: searched onset, rejection, ring-down | 45, 11.24 dB, 24.7 dB | 24, 10.33 dB, 27.4 dB | 53, 11.86 dB, 22.8 dB |
+| Small-signal onset (core bench) | 40 | 21 | 45 |
+| Onset over 8 mismatch samples (supply bench) | 40 to 41 | 20 to 21 | 44 to 47 |
+| Peak cell conductance over the tank loss | 1.12 | 1.67 | 1.07 |
+| Tuning code | 21 | 5 | 22 |
+| Gain, rejection (dB), worst back-off code | 11.66, 10.87 | 15.21, 10.15 | 13.43, 11.83 |
+| Loaded Q over the three back-off codes | 21.5 to 23.1 | 18.9 to 21.6 | 23.7 to 25.4 |
+| Peak offset (MHz) | 3.15 | 3.75 | 0.73 |
+| Output 1 dB compression (dBm) | -4.41 | -5.10 | -4.16 |
+| Noise figure (dB) | 12.20 | 6.74 | 11.89 |
+| Supply rejection, worst of 8 samples (dB) | 87.4 | 84.7 | 83.8 |
+| Common-mode conductance at code 63 (mS) | 31.4 | 19.4 | 24.6 |
+| System: searched onset, rejection, ring-down | 41, 11.84 dB, 22.8 dB | 21, 10.37 dB, 27.8 dB | 46, 12.60 dB, 20.7 dB |
 
-At ss with low passives the onset lies at code 52 and the search reads 53,
-three codes below the top of the sequencer window, and one mismatch sample of
-the supply bench reaches 54. Every row judged at the crossings is met there
-except compression, which is listed with its own row. The tuning codes stay
-between 6 and 26 of 31 everywhere.
+Every onset at the corners and crossings lies between codes 21 and 45, with
+mismatch between 20 and 47, so onset-1 and onset+1 stay at least 8 codes
+inside the sequencer's window of codes 12 to 56. Every row judged at the
+crossings is met there. The tuning codes stay between 4 and 22 of 31.
 
 The search was also run at one end of the temperature range and the latched
-code operated at the other (`make sequence`, commit d54a06c, ss at 1.71 V):
+code operated at the other (`make sequence`, commit 9335bf5, ss at 1.71 V):
 
 | Searched at | Latched code | Operated at | Net conductance at f0 | Loaded Q | Gain, rejection |
 |---|---|---|---|---|---|
-| 85 C (onset 41 searched) | 20 | -40 C (onset 31) | +0.79 mS, no oscillation | 35.0 | 13.8 dB, 15.1 dB |
-| -40 C (onset 32 searched) | 15 | 85 C (onset 40) | +1.76 mS | 15.5 | 5.0 dB, 8.5 dB |
+| 85 C (onset 37 searched) | 18 | -40 C (onset 23) | +0.50 mS, no oscillation | 54.7 | 23.1 dB, 18.9 dB |
+| -40 C (onset 23 searched) | 11 | 85 C (onset 36) | +1.91 mS | 14.2 | 9.3 dB, 7.9 dB |
 
 Neither order oscillates, but the loaded Q leaves the 18 to 30 window both
-ways, so the search must run at every power-up and after a temperature change.
+ways and the rejection falls to 7.9 dB in the second, so the search must run at
+every power-up and after a temperature change.
 
 The Verilog-A model (`model/qtank.va`, datasheet section 5) takes its
-parameters from block simulations at each corner in the `model` bench and
-agrees with the transistors at 1950 MHz within 0.006 dB at tt, 0.000 dB at ss,
-0.26 dB at ss_cold and 0.03 dB at ff (CI run of commit 2a0f603). `make model`
-carried it over all 32 tuning codes and 64 DAC codes at every corner and
-compared six code pairs a corner that no bench visits with transistor AC runs
-(`benches/model_sweep.py`, the design of commit 2a0f603 with the ring test of
-the following commit).
+parameters from block simulations at each corner in the `model` bench, gm
+stage, cell and buffer each with a third-order term. In the CI run it agrees
+with the transistors at 1950 MHz within 0.039 dB at tt, 0.021 dB at ss,
+0.047 dB at ss_cold and 0.040 dB at ff, and its output 1 dB compression point
+reads 0.39, 0.45, 0.31 and 0.29 dB above the transistors' at the nominal
+back-off code (-3.98 against -4.37, -3.80 against -4.25, -4.66 against -4.97
+and -4.73 against -5.02 dBm). `make model` carried it over all 32 tuning codes
+and 64 DAC codes at every corner and compared up to six code pairs a corner
+that no bench visits with transistor AC runs (`benches/model_sweep.py`, the
+design of commit 9c80f19, run with `make plots`).
 
 | Figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| Largest peak frequency error over the six pairs (MHz) | 7.1 | 7.5 | 8.1 | 9.2 |
-| Largest peak gain error (dB) | 0.20 | 0.20 | 0.56 | 0.75 |
-| Largest loaded Q error | 5.3 % | 2.8 % | 4.2 % | 7.1 % |
-| Onset at the chosen tuning code, model and transistors | 34, 34 | 40, 40 | 31, 31 | 27, 27 |
-| Model onset over the 32 tuning codes | 23 to 54 | 32 to none | 25 to none | 16 to 30 |
-| Model f0 over the tuning codes at the back-off code (MHz) | 1796 to 2127 | 1700 to 2027 | 1701 to 2030 | 1906 to 2241 |
+| Code pairs compared | 6 | 6 | 6 | 5 |
+| Largest peak frequency error (MHz) | 7.4 | 6.3 | 5.2 | 6.8 |
+| Largest peak gain error (dB) | 0.29 | 0.20 | 0.41 | 0.63 |
+| Largest loaded Q error | 5.3 % | 2.3 % | 2.0 % | 4.4 % |
+| Onset at the chosen tuning code, model and transistors | 29, 29 | 36, 36 | 23, 23 | 22, 22 |
+| Model onset over the 32 tuning codes | 21 to 50 | 31 to none | 20 to 52 | 14 to 26 |
+| Model f0 over the tuning codes at the back-off code (MHz) | 1774 to 2089 | 1686 to 2001 | 1688 to 2007 | 1877 to 2194 |
 
 The largest errors lie at tuning codes far from the chosen one, where the
-bank's capacitance and loss depart from one weight a bit by up to 12 fF. "None"
-means that no DAC code reaches onset at the low end of the tuning range (codes
-16 and up at ss, 20 and up at ss_cold, where the model's centre frequency lies
-below 1840 MHz), so the sequencer would set ERROR there.
-
-The gm stage, the cell and the buffer of the model each compress with a
-third-order term fitted from block transients at 1950 MHz. The `model` bench
-sweeps the input power through the model and the transistors at the nominal
-back-off code and prints both output 1 dB compression points (`signoff sim
-signoff/ikat_qtank.toml model --corner tt,ss,ss_cold,ff -j 2` at commit
-6c6de5a, model against extracted core, not a CI run).
-
-| Output 1 dB compression at the nominal back-off code (dBm) | tt | ss | ss_cold | ff |
-|---|---|---|---|---|
-| Model | -6.62 | -6.61 | -7.76 | -7.06 |
-| Extracted core | -7.10 | -6.90 | -7.99 | -7.66 |
-| Error (dB), at most 1 | 0.48 | 0.29 | 0.23 | 0.60 |
+bank's capacitance and loss depart from one weight a bit. "None" means that no
+DAC code reaches onset at tuning codes 14 and up at ss, where the model's
+centre frequency lies at 1840 MHz or below, so the sequencer would set ERROR
+there. At ff one of the six pairs falls on the chosen tuning code and is left
+out.
 
 The curves below come from `make plots` (`doc/plots.py`, generated files) with
-the design of commit 2a0f603, which runs the response, core and compression
+the design of commit 9c80f19, which runs the response, core and compression
 benches at every corner on the extracted core and the model sweep. The layout
 picture comes from `make layout` (`layout/plot_core.py`).
 
@@ -224,7 +229,8 @@ picture comes from `make layout` (`layout/plot_core.py`).
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its shared
 library and XSPICE code models, xschem, Magic, Netgen, KLayout, Icarus
 Verilog 13, Yosys, OpenVAF, the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with
-NumPy and pytest, and `signoff`, the project's sign-off command. `signoff` decides: its last line is
+NumPy and pytest (and matplotlib for `make plots`), and `signoff`, the
+project's sign-off command. `signoff` decides: its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 check that failed is listed in `signoff/pending`.
 
