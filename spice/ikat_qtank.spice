@@ -7,8 +7,9 @@
 + TUNE4 TUNE3 TUNE2 TUNE1 TUNE0 QCODE5 QCODE4 QCODE3 QCODE2 QCODE1 QCODE0
 + TEST KICK HOLD_RST CMP_CLK FLAG
 
-* tank, with the coil outside the core on its leads
-XCOIL   TPL TNL VDD qtank_coil
+* tank, with the coil outside the core on its leads; the deck sets the
+* global coil_loss (1 for the specification's Q of 8)
+XCOIL   TPL TNL VDD qtank_coil loss={coil_loss}
 XCORE   TP TN QBIAS TUNE4 TUNE3 TUNE2 TUNE1 TUNE0 VDD VSS qtank_core
 
 * estimated routing until the top level is drawn

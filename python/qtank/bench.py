@@ -174,6 +174,8 @@ def deck(corner, title, supply_ac=0.0, single_source=False, extra="", qcode=0, t
                    + f"R{name.upper()} l{name} {name} {DRIVER_OHM}\n"
                    for name, level in levels.items())
     return f"""* ikat_qtank {title}
+* the specification's coil; a corner's params line in the header overrides it
+.param coil_loss = 1
 .include {corner.header}
 .include {corner.netlist}
 {schematic_includes(corner.netlist)}.include {ROOT}/spice/ikat_qtank.spice

@@ -1,0 +1,79 @@
+# ============================================================================
+#  drift.py              codes found at one temperature, run at the other
+# ============================================================================
+
+import dataclasses
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from qtank import bench, measure
+
+COLD = -40.0
+HOT  = 85.0
+
+
+def at_temperature(corner, temp):
+    """The corner's process, supply and passives at another temperature."""
+    text = corner.header.read_text()
+    text, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", text, flags=re.M)
+    if count != 1:
+        raise bench.BenchError(f"{corner.header} has {count} .temp lines, not one")
+    header = corner.folder / f"header_{temp:+.0f}C.spice"
+    header.write_text(text)
+    return dataclasses.replace(corner, temp=temp, header=header)
+
+
+def operate(tank, codes):
+    """Gain, rejection, signed loaded Q and net conductance of a tank at
+    another end's tuning and back-off codes. The Q takes the sign of the net
+    conductance at f0, so a tank that would oscillate reads negative."""
+    results = []
+    for qcode in codes.neighbours:
+        _, conductance = tank.resonance(qcode, codes.tune)
+        freq, gain = tank.response(qcode, codes.tune)
+        quality = measure.loaded_q(freq, gain)
+        results.append({
+            "qcode": qcode,
+            "gain": measure.gain_db(freq, gain, bench.F_PASS),
+            "rejection": measure.rejection_db(freq, gain),
+            "q": quality if conductance > 0 else -quality,
+            "conductance": conductance,
+        })
+    return results
+
+
+def run(corner):
+    # one ngspice session a process, so each end is loaded again to run the
+    # other end's codes
+    corners = {"cold": at_temperature(corner, COLD), "hot": at_temperature(corner, HOT)}
+    codes = {}
+    for label, end in corners.items():
+        codes[label] = bench.Tank(end, f"drift bench at {end.temp:g} C").find_codes()
+        bench.figure(f"tune_{label}", codes[label].tune)
+        bench.figure(f"onset_{label}", codes[label].onset)
+        bench.figure(f"backoff_{label}", codes[label].backoff)
+
+    everything = []
+    for searched, operated in (("cold", "hot"), ("hot", "cold")):
+        tank = bench.Tank(corners[operated], f"drift bench at {corners[operated].temp:g} C")
+        results = operate(tank, codes[searched])
+        way = f"{searched}_to_{operated}"
+        bench.figure(f"{way}_rejection_db", measure.worst(results, "rejection", pick=min)[0])
+        bench.figure(f"{way}_gain_db", measure.worst(results, "gain", pick=min)[0])
+        bench.figure(f"{way}_q_low", measure.worst(results, "q", pick=min)[0])
+        bench.figure(f"{way}_q_high", measure.worst(results, "q", pick=max)[0])
+        bench.figure(f"{way}_conductance_ms", measure.worst(results, "conductance", pick=min)[0] * 1e3)
+        everything += results
+
+    bench.figure("onset_shift", codes["hot"].onset - codes["cold"].onset)
+    bench.figure("rejection_db", measure.worst(everything, "rejection", pick=min)[0])
+    bench.figure("gain_db", measure.worst(everything, "gain", pick=min)[0])
+    bench.figure("q_low", measure.worst(everything, "q", pick=min)[0])
+    bench.figure("q_high", measure.worst(everything, "q", pick=max)[0])
+    bench.figure("conductance_ms", measure.worst(everything, "conductance", pick=min)[0] * 1e3)
+
+
+bench.main(run)
