@@ -152,12 +152,17 @@ SEQUENCER_PINS = ("q5", "q4", "q3", "q2", "q1", "q0", "test", "kick", "hrst", "c
 
 
 def deck(corner, title, supply_ac=0.0, single_source=False, extra="", qcode=0, tune=0, amplitude=0.0,
-         sequencer=False):
+         sequencer=False, load=LOAD_OHM, load_farad=0.0):
     """The whole resonator with its bench: supply with ripple, reference,
-    100 ohm differential source and load, code pins and a tank probe. With
-    sequencer set, the logic in extra drives the code and test-mode pins
-    through their resistors and the input source nodes sp and sn."""
+    100 ohm differential source, the load, code pins and a tank probe. The
+    load is a resistance in ohms, None for an open output, with load_farad
+    across the output pins. With sequencer set, the logic in extra drives
+    the code and test-mode pins through their resistors and the input
+    source nodes sp and sn."""
     vdd = corner.vdd
+    output = f"RLD  outp outn {load}\n" if load is not None else "* output left open\n"
+    if load_farad:
+        output += f"CLD  outp outn {load_farad}\n"
     if sequencer:
         source = ""
     elif single_source:
@@ -187,8 +192,7 @@ IREF vdd iref dc {IREF_A}
 * 100 ohm differential source and load
 {source}RSP  sp inp {SOURCE_OHM / 2}
 RSN  sn inn {SOURCE_OHM / 2}
-RLD  outp outn {LOAD_OHM}
-
+{output}
 * code and test-mode pins, each from a logic driver
 {pins}CFLAG flag 0 5f
 

@@ -46,6 +46,30 @@ def test_deck_sets_each_pin_level(tmp_path):
     assert "VT1 lt1 0 dc 1.8" in text and "VT0 lt0 0 dc 0.0" in text
 
 
+def test_default_load_keeps_the_deck_text(tmp_path, cases):
+    corner = bench.Corner("tt", 1.8, 27, tmp_path / "h", netlist_of(tmp_path), tmp_path)
+    expected = ((cases / "deck_default.cir").read_text()
+                .replace("{folder}", str(tmp_path)).replace("{root}", str(bench.ROOT)))
+    assert bench.deck(corner, "default deck") == expected
+    assert bench.deck(corner, "default deck", load=100.0, load_farad=0.0) == expected
+
+
+def test_open_output_has_no_load_resistor(tmp_path):
+    corner = bench.Corner("tt", 1.8, 27, tmp_path / "h", netlist_of(tmp_path), tmp_path)
+    text = bench.deck(corner, "test", load=None)
+    assert "RLD" not in text and "CLD" not in text
+    assert "RSP  sp inp 50.0" in text
+
+
+def test_capacitance_goes_across_the_load(tmp_path):
+    corner = bench.Corner("tt", 1.8, 27, tmp_path / "h", netlist_of(tmp_path), tmp_path)
+    text = bench.deck(corner, "test", load=200.0, load_farad=0.5e-12)
+    assert "RLD  outp outn 200.0\n" in text
+    assert "CLD  outp outn 5e-13\n" in text
+    text = bench.deck(corner, "test", load=None, load_farad=1e-12)
+    assert "RLD" not in text and "CLD  outp outn 1e-12\n" in text
+
+
 def test_figure_refuses_a_missing_value(capsys):
     bench.figure("gain_db", 3.25)
     assert capsys.readouterr().out == "gain_db = 3.25\n"
