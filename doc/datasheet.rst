@@ -112,7 +112,66 @@ that onset-1, onset and onset+1 give.
 
 .. include:: characteristics.rst
 
-4. Test mode
+4. Output load
+==============
+
+The part is tuned and signed off into 100 ohm differential between OUTP and
+OUTN, and the figures of section 3 hold for that load. The source-follower
+buffer is not unilateral, so the load reaches back into the tank and moves its
+centre frequency and Q. At tt and the back-off code the buffer's differential
+output impedance at 1950 MHz is 30.4 + j67.1 ohm. It is taken with an AC
+current into the output pins, the load removed and the input quiet.
+
+The table below gives the response and the tank at tt for four loads, each at
+the tuning and back-off codes (12 and 14) that the search finds into 100 ohm.
+The net conductance is that of the tank at its zero-susceptance frequency f0,
+and the gain of the open output is its open-circuit voltage gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 13 19 19
+
+   * - Load between OUTP and OUTN
+     - Peak frequency (MHz)
+     - Loaded Q
+     - Gain at 1950 MHz (dB)
+     - Net conductance at f0 (mS)
+   * - 100 ohm
+     - 1947.8
+     - 20.4
+     - 13.65
+     - 1.34
+   * - 200 ohm
+     - 1956.8
+     - 22.7
+     - 15.38
+     - 1.20
+   * - Open
+     - 1967.9
+     - 26.5
+     - 16.95
+     - 1.03
+   * - 100 ohm with 0.5 pF across it
+     - 1941.7
+     - 25.2
+     - 15.13
+     - 1.10
+
+A lighter load lowers the tank loss, which raises the Q and moves the peak up.
+With the output open the Q rises by 30 % and the peak lies 18 MHz above
+1950 MHz, beyond the specification's limit on the peak offset (section 3). The
+capacitance moves the peak down and raises the Q as well.
+
+None of these loads makes the tank oscillate at the back-off code. The net
+conductance at f0 stays positive with every load at the back-off codes that
+onset-1, onset and onset+1 give, and its least value over them is 0.90 mS, with
+the output open.
+
+The figures come from the ``load`` testbench of ``benches/crossings.toml``, run
+on commit 9d7053a with
+``signoff sim benches/crossings.toml load --corner tt --samples 0 -j 1 --out /tmp/runs/load/tt``.
+
+5. Test mode
 ============
 
 The search runs on the 50 MHz reference clock (20 ns a cycle) with the input
@@ -253,7 +312,7 @@ The ports of ``qtank_seq`` are listed below.
 
 Every output is a flip-flop, so QCODE, KICK and CMP_CLK never glitch.
 
-5. Behavioural model
+6. Behavioural model
 ====================
 
 ``model/qtank.va`` is a Verilog-A model of the whole resonator between its
@@ -489,7 +548,7 @@ coefficients at the back-off code with one tone at 1950 MHz, and all are used at
 every frequency and code. The gm stage is fitted with its tank pins held at
 VDD, so the swing of its drains is left out of k_gm.
 
-6. Typical curves
+7. Typical curves
 =================
 
 The curves are generated files, written by ``doc/plots.py`` from the run

@@ -180,7 +180,7 @@ Neither order oscillates, but the loaded Q leaves the 18 to 30 window both
 ways and the rejection falls to 7.9 dB in the second, so the search must run at
 every power-up and after a temperature change.
 
-The Verilog-A model (`model/qtank.va`, datasheet section 5) takes its
+The Verilog-A model (`model/qtank.va`, datasheet section 6) takes its
 parameters from block simulations at each corner in the `model` bench, gm
 stage, cell and buffer each with a third-order term. In the CI run it agrees
 with the transistors at 1950 MHz within 0.039 dB at tt, 0.021 dB at ss,
