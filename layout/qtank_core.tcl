@@ -20,7 +20,7 @@ set unit         4.9
 set bits         5
 #                  length
 set bleed        18                     ;# RBA RBB
-set divider      {12 24}                ;# RCT RCB
+set divider      {12 36}                ;# RCT RCB
 
 set top   qtank_core
 set ports {TP TN QBIAS TUNE4 TUNE3 TUNE2 TUNE1 TUNE0 VDD VSS}

@@ -13,12 +13,14 @@ XCOIL   TPL TNL VDD qtank_coil loss={coil_loss}
 XCORE   TP TN QBIAS TUNE4 TUNE3 TUNE2 TUNE1 TUNE0 VDD VSS qtank_core
 
 * estimated routing until the top level is drawn
-* leads to the coil: met5, 100 um by 10 um a side, 10 squares of 29 mohm
-* at 85 C, 15 fF each (6.32 aF/um2 and 38.85 aF/um in the kit's tech file)
-RLP     TP  TPL  0.35
-RLN     TN  TNL  0.35
-CLP     TPL VSS  15f
-CLN     TNL VSS  15f
+* leads to the coil: met5, 100 um by 20 um a side, 5 squares of 34 mohm
+* at 85 C, 20 fF each (6.32 aF/um2 and 38.85 aF/um in the kit's tech file).
+* They are drawn wide because 0.35 ohm a side at 10 um added 0.5 mS, an
+* eighth of the tank loss.
+RLP     TP  TPL  0.175
+RLN     TN  TNL  0.175
+CLP     TPL VSS  20f
+CLN     TNL VSS  20f
 * tank nodes to the gm stage, buffer and detector: three met4 runs of
 * about 80 um by 2 um a side
 CTP     TP  VSS  25f

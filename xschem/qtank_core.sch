@@ -93,8 +93,8 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 360 780 0 0 {name=RCT L=12 model=res_high_
 C {lab_pin.sym} 360 750 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 360 810 0 1 {name=l54 sig_type=std_logic lab=NCAS}
 C {lab_pin.sym} 340 780 0 0 {name=l55 sig_type=std_logic lab=VSS}
-T {cascode gate near 1.2 V leaves the mirror 0.4 V at ss cold} 300 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 720 780 0 0 {name=RCB L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {cascode gate at three quarters of VDD, which gives the sink mirror its headroom at 12 mA and 85 C} 300 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 780 0 0 {name=RCB L=36 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 750 0 1 {name=l56 sig_type=std_logic lab=NCAS}
 C {lab_pin.sym} 720 810 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 700 780 0 0 {name=l58 sig_type=std_logic lab=VSS}

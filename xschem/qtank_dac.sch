@@ -20,18 +20,18 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=PG}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {reference, 3.75 LSB units at 25 uA, so the LSB is 6.7 uA; low-Vt for headroom, L = 2 for matching} -60 50 0 0 0.2 0.2 {}
+T {reference, 3.75 LSB units, so the LSB follows IDAC (6.1 uA at 27 C typical); low-Vt for headroom, L = 2 for matching} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 360 0 0 0 {name=RX L=9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 360 -30 0 1 {name=l5 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 360 30 0 1 {name=l6 sig_type=std_logic lab=IDAC}
 C {lab_pin.sym} 340 0 0 0 {name=l7 sig_type=std_logic lab=VSS}
-T {10 kOhm puts the cascode gates 0.25 V lower} 300 50 0 0 0.2 0.2 {}
+T {10 kOhm puts the cascode gates 0.23 V lower at 27 C} 300 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 0 0 0 {name=MU5 L=2 W=512 nf=32 mult=1 ad=74.24 as=78.88 pd=521.28 ps=553.86 nrd=0.000566 nrs=0.000566 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 30 0 1 {name=l8 sig_type=std_logic lab=A5}
 C {lab_pin.sym} 700 0 0 0 {name=l9 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 740 -30 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 740 0 0 1 {name=l11 sig_type=std_logic lab=VDD}
-T {213 uA} 660 50 0 0 0.2 0.2 {}
+T {32 LSB} 660 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 0 0 0 {name=MC5 L=0.5 W=128 nf=32 mult=1 ad=18.56 as=19.72 pd=137.28 ps=145.86 nrd=0.00227 nrs=0.00227 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1100 30 0 1 {name=l12 sig_type=std_logic lab=B5}
 C {lab_pin.sym} 1060 0 0 0 {name=l13 sig_type=std_logic lab=IDAC}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 740 810 0 1 {name=l68 sig_type=std_logic lab=A0}
 C {lab_pin.sym} 700 780 0 0 {name=l69 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 740 750 0 1 {name=l70 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 740 780 0 1 {name=l71 sig_type=std_logic lab=VDD}
-T {LSB, 6.7 uA} 660 830 0 0 0.2 0.2 {}
+T {LSB, 6.1 uA at 27 C typical} 660 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 780 0 0 {name=MC0 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1100 810 0 1 {name=l72 sig_type=std_logic lab=B0}
 C {lab_pin.sym} 1060 780 0 0 {name=l73 sig_type=std_logic lab=IDAC}

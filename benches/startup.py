@@ -1,0 +1,87 @@
+# ============================================================================
+#  startup.py            start-up of the self-biased DAC reference
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from qtank import bench
+from qtank.ngspice import Session
+
+RAMPS   = (100e-9, 10e-6)     # supply and reference rise times
+SETTLE  = 2e-6                # after the ramp
+WINDOW  = 100e-9              # ten ripple periods at the end
+STEP    = 0.5e-9
+SETTLED = 0.02                # share of the final current
+
+
+def deck(corner, title, supply, reference, extra=""):
+    """The bias with the DAC at code 0 as its load, and the DAC's reference
+    current through VIDAC."""
+    return f"""* ikat_qtank start-up bench, {title}
+.include {corner.header}
+.include {corner.netlist}
+{bench.schematic_includes(corner.netlist)}
+{supply}
+{reference}
+XBIAS iref nbias idac_bias vdd 0 qtank_bias
+VIDAC idac idac_bias 0
+VLOW  low 0 dc 0
+XDAC  low low low low low low idac qbias vdd 0 qtank_dac
+RQB   qbias 0 10k
+{extra}
+.end
+"""
+
+
+def run(corner):
+    session = Session()
+
+    # operating point from the zero state, without ripple
+    vdd = corner.vdd
+    session.load(deck(corner, "operating point", f"VSUP  vdd 0 dc {vdd}", f"IREF  vdd iref dc {bench.IREF_A}",
+                      f".nodeset v(xbias.gn)=0 v(xbias.gp)={vdd}"))
+    session.run("op")
+    target = float(session.vector("vidac#branch")[0].real)
+    if not target > 1e-6:
+        raise bench.BenchError(f"the DAC reference is {target * 1e6:.3g} uA at its operating point")
+    bench.figure("idac_op_ua", target * 1e6)
+
+    # power-up transients
+    errors = []
+    for ramp in RAMPS:
+        # supply and bench reference rise together from zero, the ripple on top
+        rise = f"min(time/{ramp},1)"
+        session.load(deck(corner, f"{ramp * 1e6:g} us power-up",
+                          f"BSUP  vdd 0 v = {vdd}*{rise} + {bench.RIPPLE_V}*sin(2*pi*{bench.RIPPLE_HZ}*time)",
+                          f"BREF  vdd iref i = {bench.IREF_A}*{rise}"))
+        stop = ramp + SETTLE
+        session.run(f"tran {STEP} {stop} 0 {STEP} uic")
+        time = session.vector("time").real
+        current = session.vector("vidac#branch").real
+        if time[-1] < stop * 0.999:
+            raise bench.BenchError(f"the {ramp * 1e6:g} us power-up stopped at {time[-1]:.3g} s")
+        # one ripple period of moving average, on a uniform grid
+        grid = np.arange(0.0, stop, STEP)
+        period = int(round(1 / (bench.RIPPLE_HZ * STEP)))
+        smooth = np.convolve(np.interp(grid, time, current), np.ones(period) / period, mode="valid")
+        centre = grid[period // 2:period // 2 + smooth.size]
+        last = grid >= stop - WINDOW
+        final = np.interp(grid, time, current)[last].mean()
+        error = abs(final / target - 1) * 100
+        ripple = np.ptp(np.interp(grid, time, current)[last]) / target * 100
+        outside = np.nonzero(np.abs(smooth / target - 1) > SETTLED)[0]
+        settle = centre[outside[-1]] - ramp if outside.size else 0.0
+        label = f"{ramp * 1e6:g}us".replace(".", "p")
+        bench.figure(f"idac_error_{label}_pct", error)
+        bench.figure(f"settle_{label}_us", max(settle, 0.0) * 1e6)
+        bench.figure(f"ripple_{label}_pct", ripple)
+        errors.append(error)
+    bench.figure("idac_error_pct", max(errors))
+
+
+bench.main(run)
