@@ -15,12 +15,15 @@ COLD = -40.0
 HOT  = 85.0
 
 
-def at_temperature(corner, temp):
-    """The corner's process, supply and passives at another temperature."""
+def at_temperature(corner, temp, coil_tc=None):
+    """The corner's process, supply and passives at another temperature,
+    with a coil whose loss follows its metal where coil_tc is given."""
     text = corner.header.read_text()
     text, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", text, flags=re.M)
     if count != 1:
         raise bench.BenchError(f"{corner.header} has {count} .temp lines, not one")
+    if coil_tc is not None:
+        text = text.rstrip("\n") + f"\n.param coil_loss = {bench.metal_coil_loss(temp, coil_tc):.6g}\n"
     header = corner.folder / f"header_{temp:+.0f}C.spice"
     header.write_text(text)
     return dataclasses.replace(corner, temp=temp, header=header)
@@ -48,9 +51,12 @@ def operate(tank, codes):
 def run(corner):
     # one ngspice session a process, so each end is loaded again to run the
     # other end's codes
-    corners = {"cold": at_temperature(corner, COLD), "hot": at_temperature(corner, HOT)}
+    coil_tc = bench.corner_parameter("coil_tc")
+    corners = {"cold": at_temperature(corner, COLD, coil_tc), "hot": at_temperature(corner, HOT, coil_tc)}
     codes = {}
     for label, end in corners.items():
+        if coil_tc is not None:
+            bench.figure(f"coil_loss_{label}", bench.metal_coil_loss(end.temp, coil_tc))
         codes[label] = bench.Tank(end, f"drift bench at {end.temp:g} C").find_codes()
         bench.figure(f"tune_{label}", codes[label].tune)
         bench.figure(f"onset_{label}", codes[label].onset)

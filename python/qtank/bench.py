@@ -58,6 +58,10 @@ class BenchError(RuntimeError):
     pass
 
 
+class NoOnsetError(BenchError):
+    pass
+
+
 CELLS = ("qtank_gm", "qtank_core", "qtank_dac", "qtank_buffer", "qtank_peak", "qtank_strongarm", "qtank_bias")
 
 
@@ -111,6 +115,55 @@ def sequencer_error(onset):
     return (onset < WINDOW_LOW or onset > WINDOW_HIGH or (onset * BACKOFF) // 32 == 0)
 
 
+def window_room(onset):
+    """Codes between onset-1 and the window's low end, and between onset+1
+    and its high end."""
+    return onset - 1 - WINDOW_LOW, WINDOW_HIGH - (onset + 1)
+
+
+# ----------------------------------------------------------------------------
+#  Coil
+# ----------------------------------------------------------------------------
+
+# The kit's top-metal resistor, sky130_fd_pr__res_generic_m5 in
+# libs.tech/combined/continuous/models_resistors.spice, has tc1 = 3.5e-3 and
+# tc2 = -7.5e-7 about tref = 30 C. The law below takes them about 27 C, where
+# the specification sets the coil's Q, which moves coil_loss by less than
+# 0.4 % from -40 to 85 C.
+METAL_TC2  = -7.5e-7
+COIL_TEMP  = 27.0
+COIL_Q     = 8.0
+
+
+def metal_coil_loss(temp, tc1, tc2=METAL_TC2):
+    """coil_loss of a coil whose series loss follows its metal, 1 at 27 C."""
+    delta = float(temp) - COIL_TEMP
+    loss = 1.0 + tc1 * delta + tc2 * delta ** 2
+    if not math.isfinite(loss) or loss <= 0:
+        raise BenchError(f"coil_loss {loss} at {temp} C from tc1 {tc1}, tc2 {tc2}")
+    return loss
+
+
+def coil_q(coil_loss):
+    """The coil's own Q at 1950 MHz."""
+    return COIL_Q / coil_loss
+
+
+def corner_parameter(name):
+    """A corner's params entry, which signoff passes as SIGNOFF_<NAME>, or
+    None where the corner has none."""
+    text = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if text is None:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise BenchError(f"corner parameter {name} is {text!r}, not a number")
+    return value
+
+
 # ----------------------------------------------------------------------------
 #  Corner and deck
 # ----------------------------------------------------------------------------
@@ -152,12 +205,14 @@ SEQUENCER_PINS = ("q5", "q4", "q3", "q2", "q1", "q0", "test", "kick", "hrst", "c
 
 
 def deck(corner, title, supply_ac=0.0, single_source=False, extra="", qcode=0, tune=0, amplitude=0.0,
-         sequencer=False):
+         sequencer=False, coil_loss=None):
     """The whole resonator with its bench: supply with ripple, reference,
     100 ohm differential source and load, code pins and a tank probe. With
     sequencer set, the logic in extra drives the code and test-mode pins
-    through their resistors and the input source nodes sp and sn."""
+    through their resistors and the input source nodes sp and sn. A
+    coil_loss given here overrides the corner's."""
     vdd = corner.vdd
+    coil = "" if coil_loss is None else f".param coil_loss = {coil_loss:.6g}\n"
     if sequencer:
         source = ""
     elif single_source:
@@ -177,7 +232,7 @@ def deck(corner, title, supply_ac=0.0, single_source=False, extra="", qcode=0, t
 * the specification's coil; a corner's params line in the header overrides it
 .param coil_loss = 1
 .include {corner.header}
-.include {corner.netlist}
+{coil}.include {corner.netlist}
 {schematic_includes(corner.netlist)}.include {ROOT}/spice/ikat_qtank.spice
 
 * supply with 20 mV of 100 MHz ripple, bench reference
@@ -375,19 +430,22 @@ class Tank:
             return conductance < 0
         return search.lowest_true(oscillates, 0, 2 ** QCODE_BITS - 1)
 
-    def find_codes(self):
+    def find_codes(self, window=True):
         """Tune at a mid code, find the onset, back off, tune again there and
         search once more. The onset is the lowest code whose conductance at
-        its own zero-susceptance frequency is negative."""
+        its own zero-susceptance frequency is negative. With window set, an
+        onset for which the sequencer would set ERROR fails."""
         tune = self.tune_for(MID_QCODE)
         onset = self.onset(tune)
         if onset > 2 ** QCODE_BITS - 1:
-            raise BenchError("no code reaches onset")
+            raise NoOnsetError("no code reaches onset")
         tune = self.tune_for(backoff_code(onset))
         onset = self.onset(tune)
+        if onset > 2 ** QCODE_BITS - 1 and not window:
+            raise NoOnsetError(f"no code reaches onset at tuning code {tune}")
         neighbours = [onset - 1, onset, onset + 1]
         failing = [code for code in neighbours if sequencer_error(code)]
-        if failing:
+        if failing and window:
             raise BenchError(f"onset {onset}: the sequencer would set ERROR for searched codes {failing}")
         return Codes(tune=tune, onset=onset, backoff=backoff_code(onset),
                      neighbours=[backoff_code(code) for code in neighbours])

@@ -32,13 +32,7 @@ class _Cached:
         return self.values[code]
 
 
-def lowest_true(predicate, low, high):
-    """Lowest code in [low, high] where a monotone predicate holds.
-
-    Returns high + 1 when it holds nowhere. Every code is tried at most
-    once, and at most ceil(log2(n)) + 1 codes are tried for n codes.
-    """
-    low, high = _range(low, high)
+def _boolean(predicate):
     cached = _Cached(predicate)
 
     def holds(code):
@@ -46,6 +40,17 @@ def lowest_true(predicate, low, high):
         if not isinstance(answer, (bool, np.bool_)):
             raise SearchError(f"the predicate gave {answer!r} at code {code}, not a bool")
         return bool(answer)
+    return holds
+
+
+def lowest_true(predicate, low, high):
+    """Lowest code in [low, high] where a monotone predicate holds.
+
+    Returns high + 1 when it holds nowhere. Every code is tried at most
+    once, and at most ceil(log2(n)) + 1 codes are tried for n codes.
+    """
+    low, high = _range(low, high)
+    holds = _boolean(predicate)
 
     # high + 1 stands for "true beyond the range"
     bottom, top = low, high + 1
@@ -55,6 +60,33 @@ def lowest_true(predicate, low, high):
             top = middle
         else:
             bottom = middle + 1
+    return bottom
+
+
+def highest_true(predicate, low, high, limit):
+    """Highest code in [low, high] where a predicate that holds up to some
+    code and fails above it still holds.
+
+    Returns low - 1 when it holds nowhere. The bracket halves with every
+    try, and the search stops when it holds one code. A range that needs
+    more than limit tries raises, so a caller sizes limit as
+    ceil(log2(n + 1)) for n codes.
+    """
+    low, high = _range(low, high)
+    holds = _boolean(predicate)
+
+    # low - 1 stands for "false everywhere"
+    bottom, top = low - 1, high
+    tries = 0
+    while bottom < top:
+        if tries == limit:
+            raise SearchError(f"no edge within {limit} tries, still between codes {bottom} and {top}")
+        tries += 1
+        middle = (bottom + top + 1) // 2
+        if holds(middle):
+            bottom = middle
+        else:
+            top = middle - 1
     return bottom
 
 
