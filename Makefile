@@ -18,7 +18,7 @@ BACKOFF   := $(shell sed -n 's/.*parameter int BACKOFF *= *\([0-9]*\).*/\1/p' rt
 COSIM     := build/cosim/qtank_seq.vvp build/cosim/qtank_seq_cosim.so
 OSDI      := build/osdi/qtank.osdi
 
-.PHONY: all netlists cosim typ corners crossings sequence tmsearch blocks model layout plots test unit sequencer flow signoff pending clean
+.PHONY: all netlists cosim typ corners crossings coilmargin sequence tmsearch blocks model layout plots test unit sequencer flow signoff pending clean
 
 all: netlists cosim $(OSDI)
 
@@ -61,6 +61,16 @@ crossings: netlists cosim $(CORE_PEX)
 	status=0; for bench in response core noise current stability compression system; do \
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings/$$bench || status=1; done; \
 	$(SIGNOFF) sim benches/crossings.toml supply --corner $(CROSSINGS) -j 8 --out build/crossings/supply || status=1; exit $$status
+
+# Coil loss that the onset window tolerates at the hot corners, and the drift
+# bench with a coil whose loss follows its top metal, outside CI.
+MARGIN_CORNERS := ss,ss_passives_low,ff_hot_low
+METAL_CORNERS  := tt_metal_coil,ss_metal_coil,ff_metal_coil
+
+coilmargin: netlists $(CORE_PEX)
+	status=0; \
+	$(SIGNOFF) sim benches/crossings.toml coilmargin --corner $(MARGIN_CORNERS) --samples 0 -j 2 --out build/coilmargin/margin || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml drift --corner $(METAL_CORNERS) --samples 0 -j 2 --out build/coilmargin/drift || status=1; exit $$status
 
 # A code searched at one end of the temperature range, operated at the other,
 # outside CI; both chains run side by side.

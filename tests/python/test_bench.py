@@ -26,6 +26,43 @@ def test_sequencer_window(onset, expected):
     assert bench.sequencer_error(onset) is expected
 
 
+@pytest.mark.parametrize("onset, room", [(36, (23, 19)), (17, (4, 38)), (51, (38, 4)), (12, (-1, 43))])
+def test_window_room_on_each_side(onset, room):
+    assert bench.window_room(onset) == room
+
+
+@pytest.mark.parametrize("temp, loss, quality", [(27, 1.0, 8.0), (85, 1.200477, 6.6640), (-40, 0.762133, 10.4969)])
+def test_metal_coil_follows_the_kit_coefficients(temp, loss, quality):
+    assert bench.metal_coil_loss(temp, 3.5e-3) == pytest.approx(loss, abs=1e-6)
+    assert bench.coil_q(bench.metal_coil_loss(temp, 3.5e-3)) == pytest.approx(quality, abs=1e-4)
+
+
+def test_metal_coil_law_terms():
+    # tc2 alone bends both ends down, tc1 alone is linear and odd about 27 C
+    assert bench.metal_coil_loss(127, 0.0, -1e-5) == pytest.approx(0.9)
+    assert bench.metal_coil_loss(-73, 0.0, -1e-5) == pytest.approx(0.9)
+    assert bench.metal_coil_loss(127, 2e-3, 0.0) == pytest.approx(1.2)
+    assert bench.metal_coil_loss(-73, 2e-3, 0.0) == pytest.approx(0.8)
+
+
+def test_metal_coil_without_loss_fails():
+    with pytest.raises(bench.BenchError):
+        bench.metal_coil_loss(-300, 3.5e-3)
+    with pytest.raises(bench.BenchError):
+        bench.metal_coil_loss(85, math.nan)
+
+
+def test_corner_parameter_from_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_COIL_TC", raising=False)
+    assert bench.corner_parameter("coil_tc") is None
+    monkeypatch.setenv("SIGNOFF_COIL_TC", "0.0035")
+    assert bench.corner_parameter("coil_tc") == 0.0035
+    for garbled in ("", "3.5e-3x", "nan", "inf"):
+        monkeypatch.setenv("SIGNOFF_COIL_TC", garbled)
+        with pytest.raises(bench.BenchError, match="coil_tc"):
+            bench.corner_parameter("coil_tc")
+
+
 def test_bits_are_msb_first():
     assert bench.bits(5, 6) == [0, 0, 0, 1, 0, 1]
     assert bench.bits(32, 6) == [1, 0, 0, 0, 0, 0]
@@ -44,6 +81,16 @@ def test_deck_sets_each_pin_level(tmp_path):
     assert "VQ5 lq5 0 dc 1.8" in text and "VQ0 lq0 0 dc 1.8" in text
     assert "VQ1 lq1 0 dc 0.0" in text
     assert "VT1 lt1 0 dc 1.8" in text and "VT0 lt0 0 dc 0.0" in text
+
+
+def test_deck_coil_loss_follows_the_header(tmp_path):
+    corner = bench.Corner("tt", 1.8, 27, tmp_path / "h", netlist_of(tmp_path), tmp_path)
+    default = bench.deck(corner, "test")
+    assert ".param coil_loss" not in default.split(f".include {corner.header}\n")[1]
+    text = bench.deck(corner, "test", coil_loss=1.23)
+    assert text.replace(".param coil_loss = 1.23\n", "") == default
+    assert text.index(".param coil_loss = 1.23") > text.index(f".include {corner.header}")
+    assert text.index(".param coil_loss = 1.23") < text.index("XDUT")
 
 
 def test_figure_refuses_a_missing_value(capsys):

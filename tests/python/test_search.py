@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from qtank.search import SearchError, lowest_true, nearest_zero
+from qtank.search import SearchError, highest_true, lowest_true, nearest_zero
 
 
 class Counted:
@@ -41,6 +41,34 @@ def test_lowest_true_bad_input_raises():
         lowest_true(lambda code: True, 0.5, 9)
     with pytest.raises(SearchError, match="not a bool"):
         lowest_true(lambda code: None, 0, 9)
+
+
+@pytest.mark.parametrize("low, high", [(50, 200), (100, 109), (7, 7), (0, 1)])
+def test_highest_true_finds_every_edge(low, high):
+    tries = math.ceil(math.log2(high - low + 2))
+    for edge in range(low - 1, high + 1):
+        predicate = Counted(lambda code: code <= edge)
+        assert highest_true(predicate, low, high, tries) == edge
+        assert len(predicate.calls) <= tries
+        assert all(low <= code <= high for code in predicate.calls)
+
+
+def test_highest_true_stops_at_its_limit():
+    # 151 codes need 8 tries, so 7 must raise and name the bracket left
+    predicate = Counted(lambda code: code <= 137)
+    with pytest.raises(SearchError, match="within 7 tries"):
+        highest_true(predicate, 50, 200, 7)
+    assert len(predicate.calls) == 7
+    assert highest_true(lambda code: code <= 137, 50, 200, 8) == 137
+
+
+def test_highest_true_bad_input_raises():
+    with pytest.raises(SearchError, match="empty range"):
+        highest_true(lambda code: True, 10, 9, 8)
+    with pytest.raises(SearchError, match="not a bool"):
+        highest_true(lambda code: None, 0, 9, 8)
+    with pytest.raises(SearchError, match="integer"):
+        highest_true(lambda code: True, 0, 9.5, 8)
 
 
 @pytest.mark.parametrize("slope", [0.1, -0.1])
