@@ -127,9 +127,9 @@ def window_room(onset):
 
 # The kit's top-metal resistor, sky130_fd_pr__res_generic_m5 in
 # libs.tech/combined/continuous/models_resistors.spice, has tc1 = 3.5e-3 and
-# tc2 = -7.5e-7 about tref = 30 C. The law below takes them about 27 C, where
-# the specification sets the coil's Q, which moves coil_loss by less than
-# 0.4 % from -40 to 85 C.
+# tc2 = -7.5e-7 about tref = 30 C. Taking them about 27 C, where the
+# specification sets the coil's Q, moves coil_loss by less than 0.4 % from
+# -40 to 85 C.
 METAL_TC2  = -7.5e-7
 COIL_TEMP  = 27.0
 COIL_Q     = 8.0
