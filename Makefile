@@ -85,12 +85,16 @@ $(CORE_GDS): layout/qtank_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/qtank_core.tcl
 	@test -s $@ || { echo "Magic wrote no $@" >&2; exit 1; }
 
-# The whole-resonator benches simulate signoff's extraction with its fingers
+# Every bench of the core simulates signoff's extraction with its fingers
 # merged into one device each, which leaves the core bench's figures unchanged
-# to five digits and the transients near the schematic's speed.
-$(CORE_PEX): $(CORE_GDS) build/xschem/qtank_core.spice layout/merge_fingers.py
-	$(SIGNOFF) extract signoff/qtank_core.toml qtank_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/qtank_core.spice $@
+# to five digits and the transients near the schematic's speed, and with the
+# followers' p-well junction that Magic leaves out. The drawn core's
+# configuration names this netlist, so the extraction clears that name to
+# get Magic's own.
+$(CORE_PEX): $(CORE_GDS) build/xschem/qtank_core.spice layout/merge_fingers.py layout/well_junction.py
+	$(SIGNOFF) extract signoff/qtank_core.toml qtank_core -D core_netlist=
+	$(PYTHON) layout/merge_fingers.py build/extracted/qtank_core.spice build/layout/qtank_core.fingers.spice
+	$(PYTHON) layout/well_junction.py $(CORE_GDS) build/layout/qtank_core.fingers.spice $@
 
 # signoff checks the core, KLayout renders the datasheet picture
 layout: $(CORE_PEX)

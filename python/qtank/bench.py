@@ -27,7 +27,6 @@ QCODE_BITS    = 6
 TUNE_BITS     = 5
 MID_QCODE     = 16
 DRIVER_OHM    = 200           # output resistance of the logic that drives the pins
-WELL_FARAD    = 89e-15        # p-well junction a follower source, beyond the extracted area term
 SWEEP         = (1.50e9, 2.60e9, 221)
 
 # compression sweep
@@ -196,11 +195,6 @@ RLD  outp outn {LOAD_OHM}
 ITANK xdut.tp xdut.tn dc 0 ac 0
 
 XDUT vdd 0 inp inn outp outn iref t4 t3 t2 t1 t0 q5 q4 q3 q2 q1 q0 test kick hrst cclk flag ikat_qtank
-
-* The kit's extraction takes the followers' p-well to deep n-well as an area
-* term only (120 aF/um2), so the rest of the junction at 0.9 V is added here.
-CWELL1 xdut.xcore.s1 vdd {WELL_FARAD}
-CWELL2 xdut.xcore.s2 vdd {WELL_FARAD}
 {extra}
 .end
 """
