@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -14,6 +15,7 @@ from .ngspice import Session
 
 ROOT       = Path(__file__).resolve().parents[2]
 OSDI       = ROOT / "build" / "osdi" / "qtank.osdi"
+SOURCE     = ROOT / "model" / "qtank.va"
 MODEL_NAME = "qtank_fit"
 TOP_QCODE  = 63
 CELL_ORDER = 5                # conductance polynomial in qcode / 63
@@ -262,14 +264,28 @@ NQT  inp inn outp outn {MODEL_NAME}
 
 
 class ModelSession:
-    """The compiled model in one ngspice session."""
+    """The compiled model in one ngspice session. A model compiled before
+    its source changed is refused, and so is any card that names a
+    parameter the compiled model lacks: ngspice only warns of such a
+    parameter and runs on without it."""
 
-    def __init__(self, card, osdi=OSDI):
-        if not Path(osdi).is_file():
-            raise MeasurementError(f"{osdi} is missing; build it with make all")
+    def __init__(self, card, osdi=OSDI, source=SOURCE):
+        self.osdi = Path(osdi)
+        for path in (self.osdi, Path(source)):
+            if not path.is_file():
+                raise MeasurementError(f"{path} is missing; build the model with make all")
+        if self.osdi.stat().st_mtime < Path(source).stat().st_mtime:
+            raise MeasurementError(f"{self.osdi} is older than {source}; build it again with make all")
         self.session = Session()
-        self.session.run(f"osdi {osdi}")
+        self.session.run(f"osdi {self.osdi}")
         self.card = card
+        self._load(deck(card))
+
+    def _load(self, text):
+        unknown = re.findall(r"unrecognized parameter \((\w+)\)", "\n".join(self.session.load(text)))
+        if unknown:
+            raise MeasurementError(f"{self.osdi} declares no {', '.join(unknown)}, which the card sets; "
+                                   "build it again with make all")
 
     def set_codes(self, tune, qcode):
         """Codes for the runs that follow, each of which loads the card."""
@@ -277,7 +293,7 @@ class ModelSession:
 
     def response(self, start=1.70e9, stop=2.30e9, points=601):
         """Voltage gain from the input pins to the load."""
-        self.session.load(deck(self.card))
+        self._load(deck(self.card))
         self.session.run(f"ac lin {points} {start} {stop}")
         freq = self.session.vector("frequency").real
         out = self.session.vector("outp") - self.session.vector("outn")
@@ -287,7 +303,7 @@ class ModelSession:
     def ring(self, freq, kick=1e-3, windows=((3e-9, 7e-9), (20e-9, 40e-9), (80e-9, 100e-9))):
         """Output tone amplitudes at freq in windows after a kick, the first
         just after it."""
-        self.session.load(deck(self.card, kick=kick))
+        self._load(deck(self.card, kick=kick))
         self.session.run(f"tran 10p {windows[-1][1]} 0 10p")
         time = self.session.vector("time").real
         out = self.session.vector("outp").real - self.session.vector("outn").real
@@ -296,7 +312,7 @@ class ModelSession:
     def tone(self, amplitude, freq=bench.F_PASS, settle=bench.TONE_SETTLE, window=bench.TONE_WINDOW):
         """Input and output tone amplitudes at freq, after settling as the
         transistor sweep does."""
-        self.session.load(deck(self.card, amplitude=amplitude, freq=freq))
+        self._load(deck(self.card, amplitude=amplitude, freq=freq))
         self.session.run(f"tran 5p {settle + window} 0 5p")
         time = self.session.vector("time").real
         out = self.session.vector("outp").real - self.session.vector("outn").real

@@ -3,8 +3,11 @@
 # ============================================================================
 
 import math
+import os
 import re
+import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -204,12 +207,14 @@ def test_parameters_follow_the_declarations_of_the_model():
 #  Compiled model
 # ----------------------------------------------------------------------------
 
+def compiled(source, target):
+    subprocess.run(["openvaf", str(source), "-o", str(target)], check=True, capture_output=True)
+    return target
+
+
 @pytest.fixture(scope="module")
 def osdi(tmp_path_factory):
-    path = tmp_path_factory.mktemp("osdi") / "qtank.osdi"
-    subprocess.run(["openvaf", str(model.ROOT / "model" / "qtank.va"), "-o", str(path)],
-                   check=True, capture_output=True)
-    return path
+    return compiled(model.SOURCE, tmp_path_factory.mktemp("osdi") / "qtank.osdi")
 
 
 def linear_card(**changes):
@@ -235,6 +240,29 @@ def test_compiled_stages_fall_as_fitted(osdi):
             swing = small[0][1] / small[0][0] / loaded
             expected = model.stage_fall(1.5, large[0] * swing) / model.stage_fall(1.5, small[-1][0] * swing)
         assert 1 - ratio == pytest.approx(1 - expected, rel=0.02)
+
+
+@pytest.mark.ngspice
+def test_compiled_model_older_than_its_source_is_refused(osdi, tmp_path):
+    source = shutil.copy2(model.SOURCE, tmp_path / "qtank.va")
+    stale = shutil.copy2(osdi, tmp_path / "qtank.osdi")
+    built = Path(source).stat().st_mtime
+    os.utime(stale, (built - 60, built - 60))
+    with pytest.raises(MeasurementError, match="older than"):
+        model.ModelSession(linear_card(), stale, source)
+
+    # the same model, compiled after the source
+    os.utime(stale, (built + 60, built + 60))
+    model.ModelSession(linear_card(), stale, source)
+
+
+@pytest.mark.ngspice
+def test_card_naming_a_parameter_the_compiled_model_lacks_is_refused(tmp_path):
+    source = tmp_path / "qtank.va"
+    source.write_text(re.sub(r"\bk_buffer\b", "k_out", model.SOURCE.read_text()))
+    renamed = compiled(source, tmp_path / "qtank.osdi")
+    with pytest.raises(MeasurementError, match="declares no k_buffer"):
+        model.ModelSession(linear_card(), renamed, source)
 
 
 # ----------------------------------------------------------------------------
