@@ -34,10 +34,21 @@ core is drawn and extracted. The drawn core now carries the core's part. Magic
 extracts the p-well over deep n-well as an area term of 120 aF/um2. Each
 follower source has two islands of 180.5 um2 and 53.7 um perimeter (KLayout,
 deep n-well less n-well, in the GDS of the present core), so the extraction
-gives 43 fF a source against 133 fF for the kit junction at 0.9 V, and every
-whole-resonator bench adds the missing 89 fF from each source to VDD in its
-deck (64 fF for the islands of 117.3 um2 of the core before the compression
-repair). The buffer keeps its MIM estimate, scaled with the follower width.
+gives 43 fF a source against 131 fF for the kit junction at 0.9 V and tt. The
+missing 88 fF is part of the merged extraction that every deck of the core
+includes. ``layout/well_junction.py`` writes it there as one capacitor from
+each source to VDD, from the islands it finds in the GDS and traces to their
+source nets, the kit's ``diode_pw2dn`` card with the tt multipliers and the
+area term of Magic's tech file, so it follows any change of the core's sizes.
+Before that, each whole-resonator deck added a fixed 89 fF (64 fF for the
+islands of 117.3 um2 of the core before the compression repair). The 88 fF
+comes from ``make build/layout/qtank_core.merged.spice`` at commit 328b798.
+Against commit f1f6180, ``signoff sim`` of the core bench at tt and ss moved
+the peak offset by 0.11 MHz and each conductance by at most 0.4 uS
+(0.06 %), and left the codes, the peak ratio and the DAC figures as they
+were. The same bench with 89 fF written into the netlist gave the figures
+of f1f6180 exactly. The buffer keeps its MIM estimate, scaled with
+the follower width.
 
 3. Code 0 leaves the cell without a bias
 ========================================

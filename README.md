@@ -40,8 +40,10 @@ datasheet (`doc/datasheet.rst`) carries the same figures with the typical
 value beside each worst one.
 The core (negative-resistance cell and tuning bank) is drawn, and every
 whole-resonator bench simulates its extraction: signoff's C-only extraction
-with its parallel fingers merged (`layout/merge_fingers.py`), plus the part of
-the followers' p-well junction that the extraction leaves out. The other blocks
+with its parallel fingers merged (`layout/merge_fingers.py`) and, in the same
+netlist, the part of the followers' p-well junction that the extraction leaves
+out (`layout/well_junction.py`, from the wells in the GDS and the kit's
+junction). The drawn core's configuration simulates that netlist too. The other blocks
 are simulated from their schematics with estimated routing in the top level,
 and only the model rows come from the model. Each figure is the worst over the
 corners tt (1.80 V, 27 C), ss (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff
@@ -280,7 +282,7 @@ temperature change.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, one block a schematic, netlisted into `build/xschem/` by the Makefile |
-| `layout/` | Magic Tcl script of the drawn core, the finger merge of its extraction, the layout picture |
+| `layout/` | Magic Tcl script of the drawn core, the finger merge and well junction of its extraction, the layout picture |
 | `spice/` | coil model and top level `ikat_qtank`, with its estimated routing |
 | `rtl/`, `verif/` | test sequencer, its Icarus testbenches and d_cosim build |
 | `flow/` | the stock OpenROAD flow for the sequencer, sky130hd |
