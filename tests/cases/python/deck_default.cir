@@ -54,9 +54,4 @@ ITANK xdut.tp xdut.tn dc 0 ac 0
 
 XDUT vdd 0 inp inn outp outn iref t4 t3 t2 t1 t0 q5 q4 q3 q2 q1 q0 test kick hrst cclk flag ikat_qtank
 
-* The kit's extraction takes the followers' p-well to deep n-well as an area
-* term only (120 aF/um2), so the rest of the junction at 0.9 V is added here.
-CWELL1 xdut.xcore.s1 vdd 8.9e-14
-CWELL2 xdut.xcore.s2 vdd 8.9e-14
-
 .end
