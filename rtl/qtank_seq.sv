@@ -3,7 +3,7 @@
 // -----------------------------------------------------------------------------
 
 module qtank_seq #(
-    parameter int BACKOFF       = 17,
+    parameter int BACKOFF       = 16,
     parameter int QUENCH_CYCLES = 2,
     parameter int SETTLE_CYCLES = 4,
     parameter int WAIT_CYCLES   = 24,

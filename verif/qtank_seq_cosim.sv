@@ -6,7 +6,7 @@
 // declaration order, so the sequencer is seen through one input vector and
 // one output vector, each MSB first.
 module qtank_seq_cosim #(
-    parameter int BACKOFF = 17
+    parameter int BACKOFF = 16
 ) (
     input  logic [3:0]  inputs,     // {clk, rst_n, test_en, flag}
     output logic [18:0] outputs     // {qcode, test, kick, hold_rst, cmp_clk, done, error, onset}

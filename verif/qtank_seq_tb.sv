@@ -166,7 +166,7 @@ module qtank_seq_tb;
 
     // --- Lanes ---------------------------------------------------------------
 
-    qtank_seq_lane #(.BACKOFF(17), .USE_DEFAULT(1'b1)) lane_default (
+    qtank_seq_lane #(.BACKOFF(16), .USE_DEFAULT(1'b1)) lane_default (
         .clk(clk), .rst_n(rst_n), .test_en(test_en), .onset_code(onset_code),
         .stuck_high(stuck_high), .trip_first(trip_first),
         .qcode(qcode[0]), .test(test[0]), .kick(kick[0]), .hold_rst(hold_rst[0]),
@@ -192,11 +192,11 @@ module qtank_seq_tb;
 
     // --- Lane settings -------------------------------------------------------
 
-    // Lane 0 keeps the RTL default, which the reference takes as 17. The two
+    // Lane 0 keeps the RTL default, which the reference takes as 16. The two
     // must change together.
     function automatic int backoff(input int lane);
         case (lane)
-            0:       return 17;
+            0:       return 16;
             1:       return 11;
             default: return 2;
         endcase

@@ -4,8 +4,8 @@ qtank_seq in d_cosim through Verilator with a code comparator for flag
 * -----------------------------------------------------------------------------
 
 * Flag rises once the trial code reaches onset_code, so a search with the
-* default back-off of 17 must end at onset 31 and code 31 - floor(31*17/32)
-* = 15. Above 63 flag stays low, which gives onset 64 and error.
+* default back-off of 16 must end at onset 31 and code 31 - floor(31*16/32)
+* = 16. Above 63 flag stays low, which gives onset 64 and error.
 .param onset_code = 31
 .param vdd        = 1.8
 .csparam half     = {vdd/2}

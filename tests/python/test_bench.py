@@ -12,15 +12,15 @@ from qtank import bench
 
 
 def test_backoff_follows_the_rtl_parameter():
-    assert bench.BACKOFF == 17
-    assert bench.backoff_code(36) == 36 - (36 * 17) // 32 == 17
-    assert bench.backoff_code(23) == 23 - 12
-    assert bench.backoff_code(40) == 40 - 21
+    assert bench.BACKOFF == 16
+    assert bench.backoff_code(36) == 36 - (36 * 16) // 32 == 18
+    assert bench.backoff_code(23) == 23 - 11
+    assert bench.backoff_code(40) == 40 - 20
 
 
 def test_backoff_rounds_the_step_down():
-    # 37 * 17 / 32 = 19.7, so the step is 19, never 20
-    assert bench.backoff_code(37) == 18
+    # 37 * 16 / 32 = 18.5, so the step is 18, never 19
+    assert bench.backoff_code(37) == 19
 
 
 @pytest.mark.parametrize("onset, expected", [(11, True), (12, False), (56, False), (57, True), (0, True), (64, True)])
