@@ -51,15 +51,19 @@ typ: netlists cosim $(CORE_PEX)
 
 # A missed row makes signoff sim exit 1, so the loops run every bench first.
 corners: netlists cosim $(OSDI) $(CORE_PEX)
-	status=0; for bench in system response noise compression supply current stability core model; do \
+	status=0; for bench in system response noise compression supply current stability core drift startup model; do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench || status=1; done; exit $$status
 
-# Crossing corners, outside CI; benches/crossings.toml adds them to the locked ones.
+# Crossing corners, outside CI; benches/crossings.toml adds them to the locked
+# ones. The hot corners run again with 10 % more coil loss.
 CROSSINGS := ff_hot_low,ff_passives_high,ss_passives_low
+LOSSY     := ss_lossy,ss_passives_low_lossy,ff_hot_low_lossy
 
 crossings: netlists cosim $(CORE_PEX)
-	status=0; for bench in response core noise current stability compression system; do \
+	status=0; for bench in response core noise current stability compression startup system; do \
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings/$$bench || status=1; done; \
+	for bench in response core system; do \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(LOSSY) --samples 0 -j 3 --out build/crossings/lossy_$$bench || status=1; done; \
 	$(SIGNOFF) sim benches/crossings.toml supply --corner $(CROSSINGS) -j 8 --out build/crossings/supply || status=1; exit $$status
 
 # Coil loss that the onset window tolerates at the hot corners, and the drift
