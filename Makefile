@@ -69,12 +69,12 @@ crossings: netlists cosim $(CORE_PEX)
 # Coil loss that the onset window tolerates at the hot corners, and the drift
 # bench with a coil whose loss follows its top metal, outside CI.
 MARGIN_CORNERS := ss,ss_passives_low,ff_hot_low
-METAL_CORNERS  := tt_metal_coil,ss_metal_coil,ff_metal_coil
+METAL_CORNERS  := tt_metal_coil,ss_metal_coil,ff_metal_coil,tt_metal_coil_up,tt_metal_coil_down
 
 coilmargin: netlists $(CORE_PEX)
 	status=0; \
 	$(SIGNOFF) sim benches/crossings.toml coilmargin --corner $(MARGIN_CORNERS) --samples 0 -j 2 --out build/coilmargin/margin || status=1; \
-	$(SIGNOFF) sim benches/crossings.toml drift --corner $(METAL_CORNERS) --samples 0 -j 2 --out build/coilmargin/drift || status=1; exit $$status
+	$(SIGNOFF) sim benches/crossings.toml drift --corner $(METAL_CORNERS) --samples 0 -j 5 --out build/coilmargin/drift || status=1; exit $$status
 
 # A code searched at one end of the temperature range, operated at the other,
 # outside CI; both chains run side by side.

@@ -51,8 +51,12 @@ def operate(tank, codes):
 def run(corner):
     # one ngspice session a process, so each end is loaded again to run the
     # other end's codes
+    # a corner's params drift_cold and drift_hot narrow the step
     coil_tc = bench.corner_parameter("coil_tc")
-    corners = {"cold": at_temperature(corner, COLD, coil_tc), "hot": at_temperature(corner, HOT, coil_tc)}
+    cold = bench.corner_parameter("drift_cold")
+    hot = bench.corner_parameter("drift_hot")
+    corners = {"cold": at_temperature(corner, COLD if cold is None else cold, coil_tc),
+               "hot": at_temperature(corner, HOT if hot is None else hot, coil_tc)}
     codes = {}
     for label, end in corners.items():
         if coil_tc is not None:
