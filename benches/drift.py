@@ -31,18 +31,16 @@ def at_temperature(corner, temp, coil_tc=None):
 
 def operate(tank, codes):
     """Gain, rejection, signed loaded Q and net conductance of a tank at
-    another end's tuning and back-off codes. The Q takes the sign of the net
-    conductance at f0, so a tank that would oscillate reads negative."""
+    another end's tuning and back-off codes."""
     results = []
     for qcode in codes.neighbours:
         _, conductance = tank.resonance(qcode, codes.tune)
         freq, gain = tank.response(qcode, codes.tune)
-        quality = measure.loaded_q(freq, gain)
         results.append({
             "qcode": qcode,
             "gain": measure.gain_db(freq, gain, bench.F_PASS),
             "rejection": measure.rejection_db(freq, gain),
-            "q": quality if conductance > 0 else -quality,
+            "q": measure.signed_q(measure.loaded_q(freq, gain), conductance),
             "conductance": conductance,
         })
     return results

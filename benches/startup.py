@@ -5,11 +5,9 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from qtank import bench
+from qtank import bench, measure
 from qtank.ngspice import Session
 
 RAMPS   = (100e-9, 10e-6)     # supply and reference rise times
@@ -65,20 +63,11 @@ def run(corner):
         current = session.vector("vidac#branch").real
         if time[-1] < stop * 0.999:
             raise bench.BenchError(f"the {ramp * 1e6:g} us power-up stopped at {time[-1]:.3g} s")
-        # one ripple period of moving average, on a uniform grid
-        grid = np.arange(0.0, stop, STEP)
-        period = int(round(1 / (bench.RIPPLE_HZ * STEP)))
-        smooth = np.convolve(np.interp(grid, time, current), np.ones(period) / period, mode="valid")
-        centre = grid[period // 2:period // 2 + smooth.size]
-        last = grid >= stop - WINDOW
-        final = np.interp(grid, time, current)[last].mean()
-        error = abs(final / target - 1) * 100
-        ripple = np.ptp(np.interp(grid, time, current)[last]) / target * 100
-        outside = np.nonzero(np.abs(smooth / target - 1) > SETTLED)[0]
-        settle = centre[outside[-1]] - ramp if outside.size else 0.0
+        # against the operating point, the ripple averaged out
+        error, ripple, settle = measure.settling(time, current, target, ramp, 1 / bench.RIPPLE_HZ, SETTLED, WINDOW)
         label = f"{ramp * 1e6:g}us".replace(".", "p")
         bench.figure(f"idac_error_{label}_pct", error)
-        bench.figure(f"settle_{label}_us", max(settle, 0.0) * 1e6)
+        bench.figure(f"settle_{label}_us", settle * 1e6)
         bench.figure(f"ripple_{label}_pct", ripple)
         errors.append(error)
     bench.figure("idac_error_pct", max(errors))

@@ -28,6 +28,8 @@ VIEWS = {
     "stability":   "extracted core",
     "system":      "extracted core",
     "core":        "extracted core",
+    "drift":       "extracted core",
+    "startup":     "schematic",
     "model":       "model",
     "sequencer":   "RTL",
     "flow":        "hardened sequencer",

@@ -74,8 +74,8 @@ The pins of ``ikat_qtank`` are listed below in the order of its subcircuit.
        (extracted)
    * - QCODE5 to QCODE0
      - input
-     - Q-enhancement DAC code, about 160 uA of cell current per side a step at
-       tt
+     - Q-enhancement DAC code, about 145 uA of cell current per side a step at
+       tt, rising with temperature as the onset current does
    * - TEST
      - input
      - enables the peak detector and the comparator, which draw no current
@@ -119,7 +119,7 @@ The part is tuned and signed off into 100 ohm differential between OUTP and
 OUTN, and the figures of section 3 hold for that load. The source-follower
 buffer is not unilateral, so the load reaches back into the tank and moves its
 centre frequency and Q. At tt and the back-off code the buffer's differential
-output impedance at 1950 MHz is 30.4 + j67.1 ohm. It is taken with an AC
+output impedance at 1950 MHz is 29.5 + j74.7 ohm. It is taken with an AC
 current into the output pins, the load removed and the input quiet.
 
 The table below gives the response and the tank at tt for four loads, each at
@@ -137,41 +137,155 @@ and the gain of the open output is its open-circuit voltage gain.
      - Gain at 1950 MHz (dB)
      - Net conductance at f0 (mS)
    * - 100 ohm
-     - 1947.8
-     - 20.4
-     - 13.65
-     - 1.34
+     - 1946.4
+     - 22.3
+     - 14.38
+     - 1.23
    * - 200 ohm
-     - 1956.8
-     - 22.7
-     - 15.38
-     - 1.20
+     - 1955.4
+     - 25.0
+     - 16.23
+     - 1.09
    * - Open
-     - 1967.9
-     - 26.5
-     - 16.95
-     - 1.03
+     - 1966.5
+     - 29.7
+     - 17.84
+     - 0.92
    * - 100 ohm with 0.5 pF across it
-     - 1941.7
-     - 25.2
-     - 15.13
-     - 1.10
+     - 1940.4
+     - 28.2
+     - 15.95
+     - 0.98
 
 A lighter load lowers the tank loss, which raises the Q and moves the peak up.
-With the output open the Q rises by 30 % and the peak lies 18 MHz above
+With the output open the Q rises by 33 % and the peak lies 16.5 MHz above
 1950 MHz, beyond the specification's limit on the peak offset (section 3). The
 capacitance moves the peak down and raises the Q as well.
 
 None of these loads makes the tank oscillate at the back-off code. The net
 conductance at f0 stays positive with every load at the back-off codes that
-onset-1, onset and onset+1 give, and its least value over them is 0.90 mS, with
+onset-1, onset and onset+1 give, and its least value over them is 0.80 mS, with
 the output open.
 
 The figures come from the ``load`` testbench of ``benches/crossings.toml``, run
-on commit 9d7053a with
-``signoff sim benches/crossings.toml load --corner tt --samples 0 -j 1 --out /tmp/runs/load/tt``.
+on commit dcadef9 with
+``signoff sim benches/crossings.toml load --corner tt --samples 0 -j 1``.
 
-5. Test mode
+5. Temperature and coil
+=======================
+
+The cell's onset current rises with temperature faster than absolute
+temperature, and almost equally at every process corner. With a constant DAC
+reference the DAC current at onset was 138.7, 184.0 and 233.2 uA at -40, 27 and
+85 C at tt, and the onset code moved from 22 to 36 over the range. qtank_bias
+now gives the DAC reference the same law: a PTAT current from a self-biased
+loop, less a fixed share of the bench reference. The onset code therefore holds
+still over temperature at each process corner, and a code found once, at
+production test or at power-up, holds from -40 to 85 C. The search still runs
+at every power-up.
+
+The drift testbench searches at -40 C and at 85 C with the process and supply
+of a corner, then runs each end's tuning code and its three back-off codes
+(from onset-1, onset and onset+1) at the other end. Its figures are listed
+below, worst over the three back-off codes, from the CI run of commit dcadef9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt (1.80 V)
+     - ss (1.71 V)
+     - ff (1.89 V)
+   * - Onset code at -40 C and at 85 C
+     - 28, 28
+     - 33, 33
+     - 22, 23
+   * - Searched at -40 C, run at 85 C: loaded Q
+     - 22.2 to 24.5
+     - 22.6 to 24.6
+     - 20.3 to 22.8
+   * - Searched at -40 C, run at 85 C: gain, rejection (dB)
+     - 13.11, 11.48
+     - 13.26, 11.41
+     - 11.54, 10.82
+   * - Searched at 85 C, run at -40 C: loaded Q
+     - 21.0 to 23.1
+     - 20.0 to 21.6
+     - 21.8 to 24.9
+   * - Searched at 85 C, run at -40 C: gain, rejection (dB)
+     - 15.37, 10.88
+     - 14.48, 10.24
+     - 16.14, 10.64
+   * - Least net conductance at f0 (mS)
+     - 1.12
+     - 1.11
+     - 1.10
+
+A latched code therefore tolerates the whole temperature step of 125 K, from
+-40 to 85 C or back, with the loaded Q inside 18 to 30 and the rejection at
+least 10.2 dB. The whole circuit with its sequencer gives the same result
+(``make sequence`` at commit 9b90c3f, ss at 1.71 V): searched at 85 C (onset
+33, searched 33, latched code 17) and run at -40 C it gives Q 21.6 and
+10.82 dB of rejection, and searched at -40 C (onset 33, searched 34, latched
+code 17) and run at 85 C it gives Q 24.6 and 12.07 dB.
+
+The poly resistor of the PTAT loop spreads from one process corner to another
+by 14 %, and the fixed share taken off makes that about 20 % of the DAC
+reference. Every onset code moves with it, from 22 at ff to 33 at ss and 23 to
+36 over the crossing corners, all inside the sequencer's window of codes 12
+to 56.
+
+Every row is judged with the specification's coil, Q 8 at 1950 MHz at every
+temperature. A coil's Q has a tolerance, and a coil drawn in the top metal loses
+Q as it warms. The cell's most negative conductance over the DAC codes is at
+least 1.15 times the whole tank loss at every corner and crossing (1.31 at ss
+is the least at the corners), and 1.18 to 1.21 times with 10 % more coil loss
+at the hot corners, where the onsets lie at codes 27 to 39 and the search
+stays within 1 LSB. The least coil Q at 85 C is listed below. The first column
+keeps onset-1 and onset+1 at least four codes inside the window, and the
+second lets any code reach onset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Corner (85 C)
+     - Onset, Q 8 and Q 7.27
+     - Least coil Q, window kept
+     - Least coil Q, any onset
+   * - ss, 1.71 V
+     - 33, 39
+     - 6.45
+     - 5.97
+   * - ss, 1.71 V, low passives
+     - 23, 27
+     - 6.11
+     - 6.06
+   * - ff, 1.71 V, low passives
+     - 25, 30
+     - 6.06
+     - 5.88
+
+Every onset therefore stays inside the window down to a coil Q of 6.45 at 85 C
+(``make coilmargin`` at commit dcadef9, the ``coilmargin`` testbench, coil
+loss in steps of 0.01).
+
+A coil whose series loss follows the kit's top-metal coefficient (3.5e-3/K,
+Q 8 at 27 C, 10.5 at -40 C and 6.66 at 85 C) moves the onset with temperature,
+because the DAC reference follows the cell and not the coil. The onset code is
+19 at -40 C and 41 at 85 C at tt, 23 and 47 at ss, and 15 and 34 at ff, all
+found by the search. A code latched at one end no longer holds at the other.
+Searched at -40 C and run at 85 C the loaded Q falls to 9.9 to 11.7 and the
+rejection to 5.9 to 6.3 dB, and searched at 85 C and run at -40 C the tank
+oscillates (net conductance -0.16 to -0.45 mS). With such a coil a latched code
+tolerates a step of 15 K about 27 C at tt: from 27 to 42 C and back the loaded
+Q stays within 19.5 to 27.5, and from 12 to 27 C and back within 18.4 to 29.2,
+with at least 10.0 dB of rejection. The search must then run again after a
+larger temperature change (``make coilmargin`` at commit dcadef9, the
+``drift`` testbench at the corners named ``*_metal_coil``).
+
+6. Test mode
 ============
 
 The search runs on the 50 MHz reference clock (20 ns a cycle) with the input
@@ -237,16 +351,16 @@ phases below.
 A trial therefore takes 33 cycles (660 ns), and the search 231 cycles
 (4.62 us). A trial that trips clears its bit, and one that stays quiet keeps
 it. The onset is one above the highest quiet code, and the latched code is
-onset - floor(onset * 17 / 32). At the end of the search DONE is asserted and
+onset - floor(onset * 16 / 32). At the end of the search DONE is asserted and
 the latched code is driven on QCODE until the next search.
 
 ERROR is asserted and code 0 is latched when the tank trips at code 0, when no
 code trips, when the onset lies outside codes 12 to 56, or when the back-off
 step is zero. The onset is held in 7 bits, so a search without a trip reads 64
 and never wraps to 0. After reset the code is 0, and a search aborted by
-``test_en`` falling keeps the code latched before it. The onset moves with
-temperature, so the search must run at every power-up and after a temperature
-change.
+``test_en`` falling keeps the code latched before it. The DAC's reference
+follows the temperature law of the onset current, so a latched code holds over
+the temperature range (section 5). The search still runs at every power-up.
 
 The sequencer's parameters are listed below.
 
@@ -258,7 +372,7 @@ The sequencer's parameters are listed below.
      - Value
      - Meaning
    * - BACKOFF
-     - 17
+     - 16
      - back-off step in 32nds of the onset code
    * - QUENCH_CYCLES
      - 2
@@ -312,7 +426,7 @@ The ports of ``qtank_seq`` are listed below.
 
 Every output is a flip-flop, so QCODE, KICK and CMP_CLK never glitch.
 
-6. Behavioural model
+7. Behavioural model
 ====================
 
 ``model/qtank.va`` is a Verilog-A model of the whole resonator between its
@@ -385,7 +499,7 @@ so the model meets the block's fall near the 1 dB swing and not only at small
 signal.
 
 The fitted values at each corner's own codes are listed below, from the
-``model`` testbench of the CI run of commit 5763904, with the gain error that
+``model`` testbench of the CI run of commit dcadef9, with the gain error that
 the model_agreement row judges.
 
 .. list-table::
@@ -400,7 +514,7 @@ the model_agreement row judges.
    * - Tuning code, back-off code
      - 12, 14
      - 4, 17
-     - 4, 11
+     - 4, 17
      - 22, 11
    * - gm (mS)
      - 8.39
@@ -408,35 +522,35 @@ the model_agreement row judges.
      - 9.02
      - 10.28
    * - l (nH), r_coil (ohm)
-     - 3.005, 5.07
-     - 2.997, 5.18
-     - 2.993, 5.27
-     - 3.006, 5.10
+     - 3.004, 4.72
+     - 2.996, 4.83
+     - 2.993, 4.92
+     - 3.005, 4.75
    * - c_fixed (pF), c_bit0 (fF)
-     - 1.932, 19.7
-     - 2.104, 23.2
-     - 2.095, 23.4
-     - 1.763, 16.6
+     - 1.935, 19.7
+     - 2.107, 23.2
+     - 2.097, 23.4
+     - 1.766, 16.6
    * - Cell conductance at the back-off code (mS)
-     - 2.61
-     - 2.62
+     - 2.48
+     - 2.50
+     - 2.27
      - 2.39
-     - 2.58
    * - Buffer gain into 100 ohm (dB), r_out (ohm)
      - -2.37, 23.7
      - -2.46, 26.8
      - -2.02, 21.1
      - -2.13, 18.7
    * - Gain at 1950 MHz, model and transistors (dB)
-     - 13.68, 13.65
-     - 13.07, 13.05
-     - 14.39, 14.35
-     - 15.74, 15.70
+     - 14.40, 14.38
+     - 14.01, 14.00
+     - 15.13, 15.14
+     - 16.06, 16.04
    * - Gain error (dB)
-     - 0.039
+     - 0.023
+     - 0.012
+     - 0.007
      - 0.021
-     - 0.047
-     - 0.040
 
 The model's compression is listed below from the same run. The transistor
 figures are those of the extracted core at the nominal back-off code. The
@@ -454,13 +568,13 @@ model_compression row limits the error to 1 dB.
    * - Back-off code
      - 14
      - 17
-     - 11
+     - 17
      - 11
    * - k_large (1/V\ :sup:`2`)
-     - 0.34
-     - 0.26
-     - 0.53
-     - 0.51
+     - 0.36
+     - 0.27
+     - 0.55
+     - 0.55
    * - k_gm (1/V\ :sup:`2`)
      - 4.52
      - 3.82
@@ -472,20 +586,20 @@ model_compression row limits the error to 1 dB.
      - 0.094
      - 0.079
    * - Output 1 dB compression, model (dBm)
-     - -3.98
-     - -3.80
-     - -4.66
-     - -4.73
+     - -4.07
+     - -3.81
+     - -4.76
+     - -4.72
    * - Output 1 dB compression, extracted core (dBm)
-     - -4.37
-     - -4.25
-     - -4.97
-     - -5.02
+     - -4.66
+     - -4.31
+     - -5.09
+     - -5.06
    * - Error (dB)
-     - 0.39
-     - 0.45
-     - 0.31
-     - 0.29
+     - 0.59
+     - 0.50
+     - 0.33
+     - 0.34
 
 The bank and loss fits are set to be exact at the chosen tuning code, so the
 model's error grows away from it. ``make model`` carries the model over all 32
@@ -493,10 +607,10 @@ tuning codes and all 64 DAC codes at each corner, finds where its own ring test
 says the tank oscillates, and compares six code pairs that no testbench
 visits with transistor runs.
 
-The sweep's results are listed below (``make model`` with the design of commit
-9c80f19, run by ``make plots``). The errors are the largest over the code
-pairs of a corner, six where none falls on the chosen tuning code, and the
-model's onset comes from its own ring test after a kick.
+The sweep's results are listed below (``make model`` at commit dcadef9, run
+by ``make plots``). The errors are the largest over the code pairs of a
+corner, six where none falls on the chosen tuning code, and the model's onset
+comes from its own ring test after a kick.
 
 .. list-table::
    :header-rows: 1
@@ -513,33 +627,34 @@ model's onset comes from its own ring test after a kick.
      - 6
      - 5
    * - Peak frequency error (MHz)
-     - 7.4
-     - 6.3
-     - 5.2
-     - 6.8
+     - 6.9
+     - 5.5
+     - 5.3
+     - 5.1
    * - Peak gain error (dB)
-     - 0.29
-     - 0.20
-     - 0.41
-     - 0.63
+     - 0.30
+     - 0.22
+     - 0.16
+     - 0.57
    * - Loaded Q error
-     - 5.3 %
-     - 2.3 %
-     - 2.0 %
-     - 4.4 %
+     - 5.1 %
+     - 2.2 %
+     - 2.1 %
+     - 4.5 %
    * - Onset at the chosen tuning code, model and transistors
-     - 29, 29
-     - 36, 36
-     - 23, 23
+     - 28, 28
+     - 33, 33
+     - 33, 33
      - 22, 22
    * - Model onset over the tuning codes
-     - 21 to 50
-     - 31 to none
-     - 20 to 52
-     - 14 to 26
+     - 20 to 45
+     - 28 to none
+     - 30 to none
+     - 14 to 25
 
-"None" means that no DAC code reaches onset at tuning codes 14 and up at ss,
-where the model's centre frequency lies at 1840 MHz or below.
+"None" means that no DAC code reaches onset at tuning codes 21 and up at ss
+and 28 and up at ss_cold, where the model's centre frequency lies at 1770 MHz
+or below.
 
 The model leaves out noise, the supply and its ripple, common-mode behaviour,
 the test-mode blocks (detector, comparator and kick) and the sequencer. The
@@ -548,7 +663,7 @@ coefficients at the back-off code with one tone at 1950 MHz, and all are used at
 every frequency and code. The gm stage is fitted with its tank pins held at
 VDD, so the swing of its drains is left out of k_gm.
 
-7. Typical curves
+8. Typical curves
 =================
 
 The curves are generated files, written by ``doc/plots.py`` from the run
@@ -557,24 +672,24 @@ folders of the testbenches and of the model sweep.
 .. figure:: response.png
 
    Gain from the input pins into 100 ohm at each corner's back-off code,
-   extracted core, from ``make plots`` with the design of commit 9c80f19.
+   extracted core, from ``make plots`` at commit dcadef9.
 
 .. figure:: conductance.png
 
    Net tank conductance at f0 against QCODE in the core testbench at every
-   corner, extracted core, from ``make plots`` with the design of commit 9c80f19.
+   corner, extracted core, from ``make plots`` at commit dcadef9.
 
 .. figure:: compression.png
 
    Output against input power at the corner with the lowest compression point
    and its nominal back-off code, with the 1 dB point marked, extracted core,
-   from ``make plots`` with the design of commit 9c80f19.
+   from ``make plots`` at commit dcadef9.
 
 .. figure:: tuning.png
 
    Centre frequency of the behavioural model against TUNE at every corner,
    at the back-off code, from the model sweep of ``make plots`` with the
-   design of commit 9c80f19.
+   commit dcadef9.
 
 .. figure:: core_layout.png
 

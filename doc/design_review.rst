@@ -253,12 +253,13 @@ extracted, unless a row names another run.
    * - R20
      - Magic extracts the isolated p-well as an area term only.
      - medium
-     - Extraction gives 43 fF a source against 133 fF for the kit junction
-       at 0.9 V (28 and 92 fF before the followers were lengthened). The
-       missing 89 fF is added from each source to VDD in every
-       whole-resonator deck (``WELL_FARAD`` in ``python/qtank/bench.py``). The
-       fixed MIM sets the tuning codes of every corner and crossing inside
-       codes 2 to 29.
+     - Extraction gives 43 fF a source against 131.5 fF for the kit junction
+       at 0.9 V at tt (28 and 92 fF before the followers were lengthened).
+       ``layout/well_junction.py`` measures the islands in the GDS and
+       writes the missing 88.1 fF from each source to VDD into the merged
+       extraction, which every whole-resonator deck and the drawn core's
+       configuration simulate (row R31). The fixed MIM sets the tuning codes
+       of every corner and crossing inside codes 2 to 29.
      - ``response`` and ``stability`` benches on the extracted core at every
        corner; ``make crossings``
 
@@ -384,3 +385,76 @@ present design unless a row names another run.
        from the small-signal onsets; the nominal runs and 8 samples at tt,
        ss and ff. On the present design, 6 samples at tt and at ss_cold
        (``signoff sim`` at commit 9335bf5)
+
+5. Review of the compression closure
+====================================
+
+The review of the compression closure re-ran CI on a clean clone, and then ran
+the whole resonator with the coil's loss scaled, with a code searched at one
+temperature and used at the other, and with the output load changed. Figures
+below come from ``signoff sim`` runs of the present design unless a row names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R28
+     - At 85 C the onset survived only about 7 % more coil loss: the cell's
+       most negative conductance was 1.07 times the tank loss at ss with low
+       passives, and with 10 % more coil loss no code reached onset there.
+     - high
+     - The coil leads are drawn 20 um wide (0.175 ohm a side at 85 C, was
+       0.35) and the sink cascode gate sits at three quarters of VDD, which
+       gives the sink mirror its headroom at 12 mA and 85 C. The peak is now
+       1.28 times the tank loss at ss with low passives and 1.18 to 1.21
+       with 10 % more coil loss, where the onsets are 27 to 39 and the
+       searches within 1 LSB. The coil's series loss scales with the
+       parameter coil_loss. Five attempts are in the design failures note,
+       section 22.
+     - ``core`` bench at every corner (row core_peak_margin, at least 1.15);
+       ``core``, ``response`` and ``system`` benches at the lossy crossings
+       and ``coilmargin`` bench (``make crossings``, ``make coilmargin``)
+   * - R29
+     - A code searched at one temperature failed at the other, because the
+       onset current rises about as T\ :sup:`1.2` and the DAC reference was
+       constant (onset 22 at -40 C and 36 at 85 C at tt).
+     - high
+     - qtank_bias gives the DAC reference a PTAT share from a self-biased
+       loop with its start-up, less a fixed share of the bench reference.
+       The onset codes at -40 and 85 C are 28 and 28 at tt, 33 and 33 at ss
+       and 22 and 23 at ff. The back-off is half the onset code (b = 16),
+       which centres the loaded Q at both ends. Five attempts are in the
+       design failures note, section 21.
+     - ``drift`` bench at tt, ss and ff (rows drift_rejection, drift_gain,
+       drift_q_low, drift_q_high); ``startup`` bench at every corner (row
+       bias_startup); ``make sequence``
+   * - R30
+     - The tank's centre frequency and Q depend on the output load, which
+       the datasheet did not state.
+     - medium
+     - The datasheet's output load section gives the buffer's output
+       impedance and the f0, loaded Q, gain and net conductance into 100 ohm,
+       200 ohm, an open output and 100 ohm with 0.5 pF, none of which makes
+       the tank oscillate.
+     - ``load`` bench at tt (``benches/crossings.toml``)
+   * - R31
+     - Comments of qtank_bias did not match its sizes, the p-well junction
+       lived only in the bench package, and a stale compiled model loaded
+       without an error.
+     - low
+     - qtank_bias and qtank_dac state the DAC reference in LSB units and
+       the NBIAS pole with its 24 pF of gate load (0.65 MHz). The junction is
+       measured from the GDS and written into the merged extraction by
+       ``layout/well_junction.py`` (88.1 fF a source), which the drawn core's
+       configuration simulates too. The model session refuses a compiled
+       model older than ``model/qtank.va`` or one that ngspice reports a card
+       parameter of as unrecognized.
+     - ``tests/python/test_well_junction.py``,
+       ``tests/python/test_model.py``; ``signoff run
+       signoff/qtank_core.toml``

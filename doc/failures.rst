@@ -289,6 +289,10 @@ read optimistic, and the system run stays over the 5-minute budget, at
 7.7 CPU minutes. Device evaluation bounds it, at about 1.6 ms a point for the
 whole circuit, and the search itself needs seven trials of at least 480 ns.
 
+In the CI run of commit dcadef9 the 15 system transients took 4.06 to
+5.21 CPU minutes, 4.70 at tt and 5.21 at ss, up to eight at a time, with the
+same step, solver and listen. The budget stays open at ss.
+
 15. Model fits and the model's ring test
 ========================================
 
@@ -662,3 +666,141 @@ On the present design (section 16) the same bench ran the nominal corners and
 6 samples at tt and at ss_cold to their end, with every search within 1 LSB
 of its small-signal onset (``signoff sim signoff/ikat_qtank.toml system`` at
 commit 9335bf5, 16 transients of 6.7 to 9.6 CPU minutes, six at a time beside other runs).
+
+
+21. Onset code moved with temperature
+=====================================
+
+With the DAC reference taken straight from the 50 uA bench reference, the
+onset code rose with temperature at every process corner, from 22 at -40 C to
+36 at 85 C at tt, 23 to 36 at ss and 22 to 37 at ff (``drift`` bench at
+commit f1f6180). A code searched at one end and run at the other gave a
+loaded Q of 12.1 to 15.3 and 7.09 to 7.90 dB of rejection one way, and 49 to
+87 the other way. The cause is the followers' gm at a fixed current, which
+falls as the part warms, so the DAC current at onset rose from 138.7 to 184.0
+and 233.2 uA at tt from -40 to 27 and 85 C (137.4 to 228.9 uA at ss, 137.6
+to 241.5 uA at ff). That law is steeper than absolute temperature (1.68 against
+1.54 from end to end) and almost the same at every process corner. These
+currents come from a scratch testbench around the drift bench's search, run
+at commit f1f6180 and not kept.
+
+The DAC reference now takes a PTAT current from a self-biased loop in
+qtank_bias, less a fixed share of the bench reference, which steepens the law
+to that of the onset. The attempts below were run on working copies between
+commits f1f6180 and 9b90c3f with ``signoff sim`` of the ``drift`` bench at tt,
+ss and ff unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Attempt
+     - Reference
+     - Result
+   * - A
+     - Loop with pfet_01v8 mirrors, 1.7 um of the bench reference mirror
+       taken off
+     - At ss and -40 C the operating point settled with GP and GN joined
+       through the start-up device and the DAC reference at zero. The mirror
+       devices were below threshold at 1.71 V, and the start-up pull-down was
+       too weak to switch the start-up device off. No onset at ss_cold.
+   * - B
+     - Low-Vt mirrors, 4 um start-up pull-down, pull-up at L = 20
+     - Onsets 28 and 28 at tt, 36 and 34 at ss, 21 and 22 at ff (-40 and
+       85 C). Least Q 17.84 at ss, searched hot and run cold. At 85 C with
+       low passives the DAC's full scale (671 uA at ff_hot_low) passed the
+       cell's peak, so 13 codes did not lower the net conductance there, and
+       the DNL reached 0.76 LSB at ss_passives_low (``core`` bench at the
+       crossings). The PTAT share follows the poly resistor, and taking a
+       fixed share off enlarges that spread by about 1.4.
+   * - C
+     - B with the cell of section 22 and the DAC reference scaled by 0.85
+     - Onsets 29 and 28 at tt, 36 and 32 at ss, 22 and 22 at ff. Least Q
+       16.92 at ss, where the high resistor leaves a smaller PTAT share, so
+       the fixed share steepens the law most.
+   * - D
+     - 1.3 um taken off, DAC reference 22.8 uA at 27 C typical
+     - Onsets 28 and 28 at tt, 33 and 33 at ss, 22 and 23 at ff. Every
+       drift row met, least Q 18.10 at ff, searched cold and run hot, and
+       rejection at least 9.69 dB.
+   * - E
+     - D with the back-off step of 16/32 in place of 17/32
+     - Loaded Q 20.0 to 24.9 both ways at tt, ss and ff, rejection at least
+       10.24 dB. Output compression -5.38 dBm at ff and -5.09 dBm at ss_cold
+       (-5.06 and -4.99 with D), supply current 19.01 mA at tt
+       (``compression`` and ``current`` benches).
+
+Attempt E is the present design. At the same onset code the back-off Q is
+lower at -40 C than at 85 C at every corner. A reference slightly flatter than
+the onset law, as at ff, raises the cold end's Q for a code searched hot, and a
+steeper one lowers it. The loop starts at every corner and crossing after
+supply ramps of 0.1 and 10 us (``startup`` bench).
+
+
+22. Cell peak below 1.15 times the tank loss at 85 C
+====================================================
+
+At 85 C with low passives the most negative net conductance over the DAC
+codes was 1.07 times the tank loss, and 10 % more coil loss left no onset
+(``core`` bench at ss_passives_low and ss_passives_low_lossy, commit
+f1f6180). The DAC's full scale set that figure. Driving QBIAS from an ideal
+current up to 975 uA in a scratch deck (not kept) gave the cell's own peak,
+1.135 at ss_passives_low and 1.12 at ff_hot_low, where it came at 525 uA, so
+no DAC range could reach 1.15 there. Each attempt below was measured that way
+at ff_hot_low and ss_passives_low and judged with the ``compression`` bench at
+ff and ss_cold, on working copies between commits f1f6180 and a902d69.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - Attempt
+     - Change
+     - Peak over the tank loss, ff_hot_low and ss_passives_low
+     - Compression at ss_cold and ff
+   * - 1
+     - 0.4 pF more between S1 and S2 (C3 of 2.0 pF)
+     - 1.36 and 1.35
+     - not run. The tuning code fell 11 steps, which ss (code 4) cannot
+       follow, and 18 % more of the tank swing reaches the gate and source.
+   * - 2
+     - 0.2 pF from each source to VDD
+     - 1.18 and 1.20
+     - not run, the same costs in part
+   * - 3
+     - Coil leads 20 um wide (0.175 ohm a side at 85 C, was 0.35)
+     - 1.19 and 1.21
+     - -5.06 and -5.17 dBm
+   * - 4
+     - 3, with the cascode gate held at 0.95, 1.05, 1.14, 1.25, 1.35 and
+       1.45 V by an ideal source
+     - 1.02, 1.12, 1.20, 1.29, 1.36 and 1.40 at ff_hot_low
+     - -5.03 and -5.22 dBm at 1.30 V
+   * - 5
+     - 3, with the cascode divider at 12 and 36 um (three quarters of VDD,
+       1.28 V at 1.71 V)
+     - 1.30 and 1.29
+     - -5.09 and -5.38 dBm with the reference of section 21
+
+Attempt 5 is the present design. At 1.71 V and 85 C the sink mirror needs more
+of the source's headroom at 12 mA than a cascode gate at two thirds of VDD
+left it, and the cascode now runs near triode there without cost to
+compression. The divider was first drawn as 9 and 27 um. The shorter upper
+resistor put its top contact under the strap that joins its lower end to NCAS,
+which shorted NCAS to VDD, and LVS failed. The upper resistor keeps its 12 um
+and the lower one grew to 36 um. With the coil 10 % lossier the peak is 1.20,
+1.18 and 1.21 times the tank loss at ss, ss with low passives and ff at 1.71 V
+and 85 C, and the onsets are 39, 27 and 30 (``core`` bench at the lossy
+crossings, commit 81a9430).
+
+
+23. A stale compiled model loaded without an error
+==================================================
+
+A model card that named the new third-order parameters loaded into an
+``qtank.osdi`` compiled before them with only a warning from ngspice
+("unrecognized parameter ... ignored"), and the model bench read 1.3 to
+2.6 dB of P1dB error. ``make model`` and ``make test`` rebuild the compiled
+model first, but the model session did not check it. The session now refuses
+a compiled model older than ``model/qtank.va`` and any card that ngspice
+reports a parameter of as unrecognized (``tests/python/test_model.py``).

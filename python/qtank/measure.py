@@ -389,6 +389,47 @@ def largest_dnl(currents):
     return float(np.max(np.abs(np.diff(current) / lsb - 1.0)))
 
 
+def signed_q(quality, conductance):
+    """Loaded Q with the sign of the tank's net conductance at f0. An AC
+    response peaks alike for a small positive or negative conductance, so
+    a tank that would oscillate reads negative."""
+    quality = _scalar(quality, "loaded Q", positive=True)
+    conductance = _scalar(conductance, "net conductance")
+    if conductance == 0.0:
+        raise MeasurementError("the net conductance is exactly zero, the tank sits at onset")
+    return quality if conductance > 0.0 else -quality
+
+
+def settling(time, values, target, start, period, band, window):
+    """How a waveform reaches a target after start: the error of its mean
+    over the last window and its peak-to-peak there, both in percent of the
+    target, and the time after start at which its moving average over one
+    period last lay outside the band (a share of the target), zero where it
+    never did. The waveform is resampled onto a grid of a twentieth of a
+    period."""
+    time = _axis(time, "time")
+    values = _samples(values, "waveform", time.size, complex_data=False)
+    target = _scalar(target, "target", positive=True)
+    start = _scalar(start, "start")
+    period = _scalar(period, "period", positive=True)
+    band = _scalar(band, "band", positive=True)
+    window = _scalar(window, "window", positive=True)
+    if time[-1] - max(start, time[0]) < max(2 * period, window):
+        raise MeasurementError(f"the waveform ends {time[-1] - start:.3g} s after start, "
+                               f"under two periods or the window")
+
+    grid = np.arange(time[0], time[-1], period / 20)
+    sampled = np.interp(grid, time, values)
+    smooth = np.convolve(sampled, np.ones(20) / 20, mode="valid")
+    centre = grid[10:10 + smooth.size]
+    last = grid >= time[-1] - window
+    error = abs(sampled[last].mean() / target - 1.0) * 100.0
+    ripple = float(np.ptp(sampled[last])) / target * 100.0
+    outside = np.nonzero((np.abs(smooth / target - 1.0) > band) & (centre >= start))[0]
+    settle = float(centre[outside[-1]] - start) if outside.size else 0.0
+    return error, ripple, settle
+
+
 # ----------------------------------------------------------------------------
 #  Selection over back-off codes
 # ----------------------------------------------------------------------------

@@ -562,3 +562,66 @@ def test_dnl_bad_input_raises():
                    [3e-6, 2e-6, 1e-6], [1e-6, 1e-6, 1e-6]):
         with pytest.raises(measure.MeasurementError):
             measure.largest_dnl(broken)
+
+
+# ----------------------------------------------------------------------------
+#  Signed Q and settling
+# ----------------------------------------------------------------------------
+
+def test_signed_q_takes_the_sign_of_the_conductance():
+    assert measure.signed_q(22.0, 1.1e-3) == 22.0
+    assert measure.signed_q(22.0, -0.3e-3) == -22.0
+
+
+@pytest.mark.parametrize("quality, conductance", [(0.0, 1e-3), (-5.0, 1e-3), (20.0, 0.0), ("x", 1e-3), (20.0, math.nan)])
+def test_signed_q_bad_input_raises(quality, conductance):
+    with pytest.raises(measure.MeasurementError):
+        measure.signed_q(quality, conductance)
+
+
+def settling_wave(tau, ripple=0.02, offset=0.0):
+    """A current that starts at 1 us, rises to 10 uA with time constant tau,
+    and carries a 100 MHz ripple of the given share."""
+    time = np.arange(0.0, 3e-6, 0.25e-9)
+    rise = 1.0 - np.exp(-np.clip(time - 1e-6, 0.0, None) / tau)
+    return time, 10e-6 * (rise * (1.0 + offset) + ripple * np.sin(2 * np.pi * 100e6 * time))
+
+
+@pytest.mark.parametrize("tau", [50e-9, 100e-9])
+def test_settling_of_an_exponential(tau):
+    time, wave = settling_wave(tau)
+    error, ripple, settle = measure.settling(time, wave, 10e-6, 1e-6, 10e-9, 0.02, 100e-9)
+    assert error < 1e-3
+    assert ripple == pytest.approx(4.0, rel=0.02)
+    # a 2 % band is reached after ln(50) time constants, less half the average
+    assert settle == pytest.approx(tau * math.log(50), abs=8e-9)
+
+
+def test_settling_reads_a_final_error_and_no_time_inside_the_band():
+    time, wave = settling_wave(1e-9, ripple=0.0, offset=0.01)
+    error, ripple, settle = measure.settling(time, wave, 10e-6, 1e-6, 10e-9, 0.02, 100e-9)
+    assert error == pytest.approx(1.0, rel=1e-3)
+    assert ripple == pytest.approx(0.0, abs=1e-9)
+    assert settle < 10e-9
+
+
+def test_settling_never_reached_runs_to_the_end():
+    time, wave = settling_wave(1e-9, ripple=0.0, offset=-0.05)
+    error, _, settle = measure.settling(time, wave, 10e-6, 1e-6, 10e-9, 0.02, 100e-9)
+    assert error == pytest.approx(5.0, rel=1e-3)
+    assert settle > 1.9e-6
+
+
+def test_settling_bad_input_raises():
+    time, wave = settling_wave(50e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.settling(time, wave[:-1], 10e-6, 1e-6, 10e-9, 0.02, 100e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.settling(time, wave, 0.0, 1e-6, 10e-9, 0.02, 100e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.settling(time, wave, 10e-6, 2.99e-6, 10e-9, 0.02, 100e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.settling(time[::-1], wave, 10e-6, 1e-6, 10e-9, 0.02, 100e-9)
+    wave[5] = math.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.settling(time, wave, 10e-6, 1e-6, 10e-9, 0.02, 100e-9)
