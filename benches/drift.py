@@ -15,15 +15,12 @@ COLD = -40.0
 HOT  = 85.0
 
 
-def at_temperature(corner, temp, coil_tc=None):
-    """The corner's process, supply and passives at another temperature,
-    with a coil whose loss follows its metal where coil_tc is given."""
+def at_temperature(corner, temp):
+    """The corner's process, supply and passives at another temperature."""
     text = corner.header.read_text()
     text, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", text, flags=re.M)
     if count != 1:
         raise bench.BenchError(f"{corner.header} has {count} .temp lines, not one")
-    if coil_tc is not None:
-        text = text.rstrip("\n") + f"\n.param coil_loss = {bench.metal_coil_loss(temp, coil_tc):.6g}\n"
     header = corner.folder / f"header_{temp:+.0f}C.spice"
     header.write_text(text)
     return dataclasses.replace(corner, temp=temp, header=header)
@@ -47,26 +44,29 @@ def operate(tank, codes):
 
 
 def run(corner):
-    # one ngspice session a process, so each end is loaded again to run the
-    # other end's codes
-    # a corner's params drift_cold and drift_hot narrow the step
-    coil_tc = bench.corner_parameter("coil_tc")
+    # a corner's params drift_cold and drift_hot narrow the step, and
+    # coil_tc gives a coil whose loss follows its metal
     cold = bench.corner_parameter("drift_cold")
     hot = bench.corner_parameter("drift_hot")
-    corners = {"cold": at_temperature(corner, COLD if cold is None else cold, coil_tc),
-               "hot": at_temperature(corner, HOT if hot is None else hot, coil_tc)}
+    coil_tc = bench.corner_parameter("coil_tc")
+    corners = {"cold": at_temperature(corner, COLD if cold is None else cold),
+               "hot": at_temperature(corner, HOT if hot is None else hot)}
+    coils = {label: {} if coil_tc is None else {"coil_loss": bench.metal_coil_loss(end.temp, coil_tc)}
+             for label, end in corners.items()}
     codes = {}
     for label, end in corners.items():
         if coil_tc is not None:
-            bench.figure(f"coil_loss_{label}", bench.metal_coil_loss(end.temp, coil_tc))
-        codes[label] = bench.Tank(end, f"drift bench at {end.temp:g} C").find_codes()
+            bench.figure(f"coil_loss_{label}", coils[label]["coil_loss"])
+        codes[label] = bench.Tank(end, f"drift bench at {end.temp:g} C", **coils[label]).find_codes()
         bench.figure(f"tune_{label}", codes[label].tune)
         bench.figure(f"onset_{label}", codes[label].onset)
         bench.figure(f"backoff_{label}", codes[label].backoff)
 
+    # one ngspice session a process, so each end is loaded again to run the
+    # other end's codes
     everything = []
     for searched, operated in (("cold", "hot"), ("hot", "cold")):
-        tank = bench.Tank(corners[operated], f"drift bench at {corners[operated].temp:g} C")
+        tank = bench.Tank(corners[operated], f"drift bench at {corners[operated].temp:g} C", **coils[operated])
         results = operate(tank, codes[searched])
         way = f"{searched}_to_{operated}"
         bench.figure(f"{way}_rejection_db", measure.worst(results, "rejection", pick=min)[0])
