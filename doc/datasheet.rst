@@ -167,8 +167,8 @@ conductance at f0 stays positive with every load at the back-off codes that
 onset-1, onset and onset+1 give, and its least value over them is 0.80 mS, with
 the output open.
 
-The figures come from the ``load`` testbench of ``benches/crossings.toml``, run
-on commit dcadef9 with
+The figures come from the ``load`` testbench of ``benches/crossings.toml`` on
+the extracted core, run on commit dcadef9 with
 ``signoff sim benches/crossings.toml load --corner tt --samples 0 -j 1``.
 
 5. Temperature and coil
@@ -187,7 +187,8 @@ at every power-up.
 The drift testbench searches at -40 C and at 85 C with the process and supply
 of a corner, then runs each end's tuning code and its three back-off codes
 (from onset-1, onset and onset+1) at the other end. Its figures are listed
-below, worst over the three back-off codes, from the CI run of commit dcadef9.
+below, worst over the three back-off codes, from the CI run of commit dcadef9
+on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -225,7 +226,7 @@ below, worst over the three back-off codes, from the CI run of commit dcadef9.
 A latched code therefore tolerates the whole temperature step of 125 K, from
 -40 to 85 C or back, with the loaded Q inside 18 to 30 and the rejection at
 least 10.2 dB. The whole circuit with its sequencer gives the same result
-(``make sequence`` at commit 9b90c3f, ss at 1.71 V): searched at 85 C (onset
+(``make sequence`` at commit 9b90c3f, ss at 1.71 V, extracted core): searched at 85 C (onset
 33, searched 33, latched code 17) and run at -40 C it gives Q 21.6 and
 10.82 dB of rejection, and searched at -40 C (onset 33, searched 34, latched
 code 17) and run at 85 C it gives Q 24.6 and 12.07 dB.
@@ -268,8 +269,8 @@ second lets any code reach onset.
      - 5.88
 
 Every onset therefore stays inside the window down to a coil Q of 6.45 at 85 C
-(``make coilmargin`` at commit dcadef9, the ``coilmargin`` testbench, coil
-loss in steps of 0.01).
+(``make coilmargin`` at commit dcadef9, the ``coilmargin`` testbench on the
+extracted core, coil loss in steps of 0.01).
 
 A coil whose series loss follows the kit's top-metal coefficient (3.5e-3/K,
 Q 8 at 27 C, 10.5 at -40 C and 6.66 at 85 C) moves the onset with temperature,
@@ -283,7 +284,7 @@ tolerates a step of 15 K about 27 C at tt: from 27 to 42 C and back the loaded
 Q stays within 19.5 to 27.5, and from 12 to 27 C and back within 18.4 to 29.2,
 with at least 10.0 dB of rejection. The search must then run again after a
 larger temperature change (``make coilmargin`` at commit dcadef9, the
-``drift`` testbench at the corners named ``*_metal_coil``).
+``drift`` testbench on the extracted core at the corners named ``*_metal_coil``).
 
 6. Test mode
 ============
