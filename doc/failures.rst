@@ -291,9 +291,9 @@ whole circuit, and the search itself needs seven trials of at least 480 ns.
 
 In the CI run of commit dcadef9 the 15 system transients took 4.06 to
 5.21 CPU minutes, 4.70 at tt and 5.21 at ss, up to eight at a time, with the
-same step, solver and listen, and in that of commit ee0d65c, with the same
-circuits, 3.67 to 4.85. The budget stays open, met in one run and missed in
-the other.
+same step, solver and listen, in that of commit ee0d65c, with the same
+circuits, 3.67 to 4.85, and in that of commit 1dd7835 4.73 to 5.64. The budget
+stays open, met in one run of three.
 
 15. Model fits and the model's ring test
 ========================================

@@ -107,7 +107,7 @@ The same run gave these working figures.
 
 `signoff/pending` holds one item, the CPU budget of a system run (5 minutes
 planned, 4.06 to 5.21 CPU minutes in this CI run with up to eight runs at a
-time, 5.21 at ss, and 3.67 to 4.85 in a later one); `make test` prints it. All three planted faults were caught
+time, 5.21 at ss, and 3.67 to 4.85 and 4.73 to 5.64 in two later ones); `make test` prints it. All three planted faults were caught
 in the same run: the sequencer that keeps its bit (sequencer bench), the gm
 stage's coupling MIMs at a hundredth (gain), and the DAC's bit-4 source drawn
 at the size of bit 5 (`core_monotonic`). The drawn core (`doc/core_layout.png`,
@@ -149,9 +149,12 @@ commit ee0d65c, which changes no circuit and only moves two measurements of
 the start-up and drift benches into the measurement package, ended SIGNOFF
 PASS on both configurations in 13.5 minutes (809 s) with the same figures
 (the start-up row differs in its sixth digit), and its system transients took
-3.67 to 4.85 CPU minutes (4.40 at tt). The budget is therefore met in one run
-and missed in the other, and `signoff/pending` keeps it open with its three
-attempts (design failures note, section 14).
+3.67 to 4.85 CPU minutes (4.40 at tt). The CI run of commit 1dd7835, a clean
+clone with the shared documents beside it, ended SIGNOFF PASS on both
+configurations in 16.1 minutes (963 s) with the same row figures, and its
+system transients took 4.73 to 5.64 CPU minutes (5.47 at ss). The budget is
+therefore met in one run of three, and `signoff/pending` keeps it open with
+its three attempts (design failures note, section 14).
 
 A code searched at one end of the temperature range and run at the other is
 judged by the drift bench at tt, ss and ff, each with its process and supply.
