@@ -15,10 +15,9 @@ SETTLE = 20e-9
 WINDOW = 40e-9
 
 
-def run(corner):
-    tank, codes = bench.searched_tank(corner, "current bench")
-
-    # a transient, because a failed operating point would pass silently
+def supply_current(tank, codes):
+    """Mean VDD current in mA at each back-off code, from a transient,
+    because a failed operating point would pass silently."""
     results = []
     for qcode in codes.neighbours:
         tank.fresh(qcode, codes.tune)
@@ -31,8 +30,19 @@ def run(corner):
         # four whole ripple periods
         average = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
         results.append({"idd": average * 1e3})
+    return results
 
-    bench.report_worst(results, "idd", "idd", "ma", max)
+
+def run(corner):
+    tank, codes = bench.searched_tank(corner, "current bench")
+    bench.report_worst(supply_current(tank, codes), "idd", "idd", "ma", max)
+
+    # the gm stage and buffer mirror IREF, so its top tolerance raises the current
+    high = bench.IREF_A * (1 + bench.IREF_TOLERANCE)
+    tank = bench.Tank(corner, "current bench, IREF high", iref=high)
+    codes = tank.find_codes()
+    bench.figure("iref_high_ua", high * 1e6)
+    bench.report_worst(supply_current(tank, codes), "idd", "idd_iref_high", "ma", max)
 
 
 bench.main(run)

@@ -17,18 +17,24 @@ STEP    = 0.5e-9
 SETTLED = 0.02                # share of the final current
 
 
-def deck(corner, title, supply, reference, extra=""):
+LOW_VDD  = 1.71
+HIGH_VDD = 1.89
+
+
+def deck(corner, title, supply, reference, extra="", coiltc=0):
     """The bias with the DAC at code 0 as its load, and the DAC's reference
     current through VIDAC."""
+    select = "".join(f"VC{bit}   c{bit} 0 dc {level * corner.vdd}\n"
+                     for bit, level in zip((1, 0), bench.bits(coiltc, bench.COILTC_BITS)))
     return f"""* ikat_qtank start-up bench, {title}
 .include {corner.header}
 .include {corner.netlist}
 {bench.schematic_includes(corner.netlist)}
 {supply}
 {reference}
-XBIAS iref nbias idac_bias vdd 0 qtank_bias
+{select}VLOW  low 0 dc 0
+XBIAS iref nbias idac_bias c1 c0 vdd 0 qtank_bias
 VIDAC idac idac_bias 0
-VLOW  low 0 dc 0
 XDAC  low low low low low low idac qbias vdd 0 qtank_dac
 RQB   qbias 0 10k
 {extra}
@@ -49,6 +55,19 @@ def run(corner):
         raise bench.BenchError(f"the DAC reference is {target * 1e6:.3g} uA at its operating point")
     bench.figure("idac_op_ua", target * 1e6)
 
+    # change over the supply range, for the flat coil and the top-metal select
+    for coiltc, suffix in ((0, ""), (2, "_coiltc2")):
+        current = {}
+        for vdd in (LOW_VDD, HIGH_VDD):
+            session.load(deck(corner, f"operating point at {vdd} V", f"VSUP  vdd 0 dc {vdd}",
+                              f"IREF  vdd iref dc {bench.IREF_A}", coiltc=coiltc))
+            session.run("op")
+            current[vdd] = float(session.vector("vidac#branch")[0].real)
+        if coiltc == 0:
+            bench.figure("idac_low_ua", current[LOW_VDD] * 1e6)
+            bench.figure("idac_high_ua", current[HIGH_VDD] * 1e6)
+        bench.figure(f"idac_supply{suffix}_pct", abs(current[HIGH_VDD] / current[LOW_VDD] - 1) * 100)
+
     # power-up transients
     errors = []
     for ramp in RAMPS:
@@ -58,6 +77,9 @@ def run(corner):
                           f"BSUP  vdd 0 v = {vdd}*{rise} + {bench.RIPPLE_V}*sin(2*pi*{bench.RIPPLE_HZ}*time)",
                           f"BREF  vdd iref i = {bench.IREF_A}*{rise}"))
         stop = ramp + SETTLE
+        # Gear, because the trapezoidal rule rings at the DAC's IDAC node and
+        # reads three times the true ripple there
+        session.run("option method=gear")
         session.run(f"tran {STEP} {stop} 0 {STEP} uic")
         time = session.vector("time").real
         current = session.vector("vidac#branch").real

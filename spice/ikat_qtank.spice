@@ -5,7 +5,7 @@
 
 .subckt ikat_qtank VDD VSS INP INN OUTP OUTN IREF
 + TUNE4 TUNE3 TUNE2 TUNE1 TUNE0 QCODE5 QCODE4 QCODE3 QCODE2 QCODE1 QCODE0
-+ TEST KICK HOLD_RST CMP_CLK FLAG
++ COILTC1 COILTC0 TEST KICK HOLD_RST CMP_CLK FLAG
 
 * tank, with the coil outside the core on its leads; the deck sets the
 * global coil_loss (1 for the specification's Q of 8)
@@ -34,7 +34,7 @@ XGM     INP INN TP TN NBIAS VDD VSS qtank_gm
 XBUF    TP TN OUTP OUTN NBIAS VDD VSS qtank_buffer
 
 * bias and Q-enhancement current
-XBIAS   IREF NBIAS IDAC VDD VSS qtank_bias
+XBIAS   IREF NBIAS IDAC COILTC1 COILTC0 VDD VSS qtank_bias
 XDAC    QCODE5 QCODE4 QCODE3 QCODE2 QCODE1 QCODE0 IDAC QBIAS VDD VSS qtank_dac
 
 * test mode

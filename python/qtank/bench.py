@@ -21,10 +21,12 @@ F_STOP        = 2110e6
 RIPPLE_V      = 0.020
 RIPPLE_HZ     = 100e6
 IREF_A        = 50e-6
+IREF_TOLERANCE = 0.05        # of IREF, stated in the pin table
 SOURCE_OHM    = 100.0
 LOAD_OHM      = 100.0
 QCODE_BITS    = 6
 TUNE_BITS     = 5
+COILTC_BITS   = 2
 MID_QCODE     = 16
 DRIVER_OHM    = 200           # output resistance of the logic that drives the pins
 SWEEP         = (1.50e9, 2.60e9, 221)
@@ -204,13 +206,15 @@ SEQUENCER_PINS = ("q5", "q4", "q3", "q2", "q1", "q0", "test", "kick", "hrst", "c
 
 
 def deck(corner, title, supply_ac=0.0, single_source=False, extra="", qcode=0, tune=0, amplitude=0.0,
-         sequencer=False, load=LOAD_OHM, load_farad=0.0, coil_loss=None):
+         sequencer=False, load=LOAD_OHM, load_farad=0.0, coil_loss=None, coiltc=0, iref=IREF_A):
     """The whole resonator with its bench: supply with ripple, reference,
     100 ohm differential source, the load, code pins and a tank probe. The
     load is a resistance in ohms, None for an open output, with load_farad
     across the output pins. With sequencer set, the logic in extra drives
     the code and test-mode pins through their resistors and the input
-    source nodes sp and sn. A coil_loss given here overrides the corner's."""
+    source nodes sp and sn. A coil_loss given here overrides the corner's.
+    coiltc is the coil temperature-law select, and iref the reference
+    current in amperes."""
     vdd = corner.vdd
     output = f"RLD  outp outn {load}\n" if load is not None else "* output left open\n"
     if load_farad:
@@ -226,6 +230,7 @@ def deck(corner, title, supply_ac=0.0, single_source=False, extra="", qcode=0, t
                   f"VINN sn 0 dc 0 ac 0.5 180 sin(0 {amplitude / 2} {F_PASS} 0 0 180)\n")
     levels = dict(zip((f"t{bit}" for bit in reversed(range(TUNE_BITS))), bits(tune, TUNE_BITS)))
     levels |= dict(zip((f"q{bit}" for bit in reversed(range(QCODE_BITS))), bits(qcode, QCODE_BITS)))
+    levels |= dict(zip((f"c{bit}" for bit in reversed(range(COILTC_BITS))), bits(coiltc, COILTC_BITS)))
     levels |= {"test": 0, "kick": 0, "hrst": 0, "cclk": 0}
     pins = "".join((f"V{name.upper()} l{name} 0 dc {level * vdd}\n"
                     * (not (sequencer and name in SEQUENCER_PINS)))
@@ -240,7 +245,7 @@ def deck(corner, title, supply_ac=0.0, single_source=False, extra="", qcode=0, t
 
 * supply with 20 mV of 100 MHz ripple, bench reference
 VSUP vdd 0 dc {vdd} ac {supply_ac} sin({vdd} {RIPPLE_V} {RIPPLE_HZ})
-IREF vdd iref dc {IREF_A}
+IREF vdd iref dc {iref:.6g}
 
 * 100 ohm differential source and load
 {source}RSP  sp inp {SOURCE_OHM / 2}
@@ -252,7 +257,7 @@ RSN  sn inn {SOURCE_OHM / 2}
 * tank probe, silent unless its AC magnitude is raised
 ITANK xdut.tp xdut.tn dc 0 ac 0
 
-XDUT vdd 0 inp inn outp outn iref t4 t3 t2 t1 t0 q5 q4 q3 q2 q1 q0 test kick hrst cclk flag ikat_qtank
+XDUT vdd 0 inp inn outp outn iref t4 t3 t2 t1 t0 q5 q4 q3 q2 q1 q0 c1 c0 test kick hrst cclk flag ikat_qtank
 {extra}
 .end
 """
@@ -270,8 +275,8 @@ def block_deck(corner, title, body):
 VSUP vdd 0 dc {vdd} sin({vdd} {RIPPLE_V} {RIPPLE_HZ})
 IREF vdd iref dc {IREF_A}
 
-XBIAS iref nbias idac vdd 0 qtank_bias
 VLOW  low 0 dc 0
+XBIAS iref nbias idac low low vdd 0 qtank_bias
 XDAC  low low low low low low idac qbias vdd 0 qtank_dac
 RQB   qbias 0 10k
 {body}

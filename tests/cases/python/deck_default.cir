@@ -39,6 +39,10 @@ VQ1 lq1 0 dc 0.0
 RQ1 lq1 q1 200
 VQ0 lq0 0 dc 0.0
 RQ0 lq0 q0 200
+VC1 lc1 0 dc 0.0
+RC1 lc1 c1 200
+VC0 lc0 0 dc 0.0
+RC0 lc0 c0 200
 VTEST ltest 0 dc 0.0
 RTEST ltest test 200
 VKICK lkick 0 dc 0.0
@@ -52,6 +56,6 @@ CFLAG flag 0 5f
 * tank probe, silent unless its AC magnitude is raised
 ITANK xdut.tp xdut.tn dc 0 ac 0
 
-XDUT vdd 0 inp inn outp outn iref t4 t3 t2 t1 t0 q5 q4 q3 q2 q1 q0 test kick hrst cclk flag ikat_qtank
+XDUT vdd 0 inp inn outp outn iref t4 t3 t2 t1 t0 q5 q4 q3 q2 q1 q0 c1 c0 test kick hrst cclk flag ikat_qtank
 
 .end
