@@ -51,7 +51,7 @@ typ: netlists cosim $(CORE_PEX)
 
 # A missed row makes signoff sim exit 1, so the loops run every bench first.
 corners: netlists cosim $(OSDI) $(CORE_PEX)
-	status=0; for bench in system response noise compression supply current stability core drift startup model; do \
+	status=0; for bench in system response noise compression supply current stability core drift startup model modelcheck; do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench || status=1; done; exit $$status
 
 # Crossing corners, outside CI; benches/crossings.toml adds them to the locked

@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 import tempfile
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -317,3 +318,97 @@ def run_batch(deck_path, cwd=None):
     if finished.returncode != 0 or found:
         raise _failure(f"ngspice -b {deck_path} exited with {finished.returncode}", found, lines)
     return log
+
+
+# ----------------------------------------------------------------------------
+#  Model parameter check
+# ----------------------------------------------------------------------------
+
+CHECK_ECHO = "modelcheck_nomodcheck"
+
+CHECKING   = re.compile(r"^Checking parameters for .* model (\S+)")
+REFUSED    = re.compile(r"^Fatal:\s*(.*?)\s*$")
+DETECTED   = re.compile(r"^Fatal error: detected during .*parameter checking", re.IGNORECASE)
+NAMED      = re.compile(r"model\s+(\S+)\s+of device instance\s+(\S+)")
+
+
+@dataclass
+class ModelCheck:
+    devices: dict = field(default_factory=dict)
+    voltage: float = None
+
+    @property
+    def errors(self):
+        return len(self.devices)
+
+
+def model_check_control(node):
+    """A .control block that says whether ng_nomodcheck is set, then runs
+    the operating point and prints the node's voltage."""
+    return f""".control
+echo {CHECK_ECHO} $?ng_nomodcheck
+op
+print v({node})
+.endc
+"""
+
+
+def read_model_check(text, node):
+    """Devices whose model parameters ngspice refused, each once with its
+    messages, and the node's voltage where the operating point was reached.
+
+    A log that does not show the check on, or shows neither an operating
+    point nor a refused device, raises.
+    """
+    lines = [line.strip() for line in text.splitlines()]
+
+    # check state
+    states = [line.split()[1:] for line in lines if line.split()[:1] == [CHECK_ECHO]]
+    if not states:
+        raise _failure(f"the log never says whether ng_nomodcheck was set ({CHECK_ECHO} missing)",
+                       error_lines(lines), lines)
+    if states[-1] == ["1"]:
+        raise SimulationError("ng_nomodcheck was set, so ngspice checked no model")
+    if states[-1] != ["0"]:
+        raise SimulationError(f"unreadable line '{CHECK_ECHO} {' '.join(states[-1])}'")
+
+    # refused parameters, grouped under the model being checked
+    messages = {}
+    named = []
+    model = None
+    for index, line in enumerate(lines):
+        if found := CHECKING.match(line):
+            model = found[1]
+        elif DETECTED.match(line):
+            # the model and instance follow on the next line
+            following = " ".join(lines[index:index + 2])
+            found = NAMED.search(following)
+            named.append((found[1], found[2]) if found else (None, f"unnamed device at log line {index + 1}"))
+        elif found := REFUSED.match(line):
+            messages.setdefault(model, []).append(found[1])
+
+    # one entry a device, whichever order stdout and stderr came in
+    devices = {}
+    for model, instance in named:
+        devices.setdefault(instance, []).extend(messages.pop(model, []))
+    for model, refused in messages.items():
+        devices[model or "unnamed device"] = refused
+
+    # operating point
+    probe = re.compile(rf"^v\({re.escape(node)}\)\s*=\s*(.*)$", re.IGNORECASE)
+    voltage = None
+    for line in lines:
+        if found := probe.match(line):
+            try:
+                voltage = float(found[1])
+            except ValueError:
+                raise SimulationError(f"unreadable voltage in '{line}'") from None
+            if not np.isfinite(voltage):
+                raise SimulationError(f"v({node}) is {found[1]}")
+
+    if not devices:
+        if found := error_lines(lines):
+            raise _failure("ngspice failed with no refused model", found, lines)
+        if voltage is None:
+            raise _failure("no operating point and no refused model in the log", [], lines)
+    return ModelCheck(devices, voltage)
