@@ -51,7 +51,7 @@ typ: netlists cosim $(CORE_PEX)
 
 # A missed row makes signoff sim exit 1, so the loops run every bench first.
 corners: netlists cosim $(OSDI) $(CORE_PEX)
-	status=0; for bench in system response noise compression supply current stability core drift startup model modelcheck; do \
+	status=0; for bench in system response noise compression supply current stability core drift supplydrift coildrift irefdrift startup model modelcheck; do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench || status=1; done; exit $$status
 
 # Crossing corners, outside CI; benches/crossings.toml adds them to the locked
@@ -67,14 +67,17 @@ crossings: netlists cosim $(CORE_PEX)
 	$(SIGNOFF) sim benches/crossings.toml supply --corner $(CROSSINGS) -j 8 --out build/crossings/supply || status=1; exit $$status
 
 # Coil loss that the onset window tolerates at the hot corners, and the drift
-# bench with a coil whose loss follows its top metal, outside CI.
+# bench with a coil whose loss follows its top metal, each select with the
+# coil that suits it and two wrong selects, outside CI.
 MARGIN_CORNERS := ss,ss_passives_low,ff_hot_low
 METAL_CORNERS  := tt_metal_coil,ss_metal_coil,ff_metal_coil,tt_metal_coil_up,tt_metal_coil_down
+SELECT_CORNERS := tt_half_metal_coil,tt_steep_coil,tt_flat_coil_metal_select,tt_metal_coil_flat_select
 
 coilmargin: netlists $(CORE_PEX)
 	status=0; \
 	$(SIGNOFF) sim benches/crossings.toml coilmargin --corner $(MARGIN_CORNERS) --samples 0 -j 2 --out build/coilmargin/margin || status=1; \
-	$(SIGNOFF) sim benches/crossings.toml drift --corner $(METAL_CORNERS) --samples 0 -j 5 --out build/coilmargin/drift || status=1; exit $$status
+	$(SIGNOFF) sim benches/crossings.toml drift --corner $(METAL_CORNERS) --samples 0 -j 5 --out build/coilmargin/drift || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml drift --corner $(SELECT_CORNERS) --samples 0 -j 4 --out build/coilmargin/select || status=1; exit $$status
 
 # A code searched at one end of the temperature range, operated at the other,
 # outside CI; both chains run side by side.

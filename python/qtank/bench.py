@@ -30,6 +30,8 @@ COILTC_BITS   = 2
 MID_QCODE     = 16
 DRIVER_OHM    = 200           # output resistance of the logic that drives the pins
 SWEEP         = (1.50e9, 2.60e9, 221)
+DEFAULT_RELTOL = 1e-3        # ngspice's own, which no deck changes
+DAC_RELTOL     = 1e-6
 
 # compression sweep
 FIRST_AMPLITUDE = 0.008       # V peak differential at the source
@@ -338,9 +340,16 @@ class Tank:
             self.session.run(f"alter VINN acmag = {0.5 if signal else 0}")
 
     def dac_current(self, qcode):
-        """DAC output current into QBIAS at one code, from the operating point."""
+        """DAC output current into QBIAS at one code, from the operating point.
+        The cascoded reference leaves the operating point's default relative
+        tolerance worth about 0.2 LSB at code 50, so the point is solved to
+        DAC_RELTOL and the default restored after it."""
         self.set_codes(qcode)
-        self.session.run("op")
+        self.session.run(f"option reltol={DAC_RELTOL}")
+        try:
+            self.session.run("op")
+        finally:
+            self.session.run(f"option reltol={DEFAULT_RELTOL}")
         total = 0.0
         for index, vector in enumerate(dac_output_vectors(self.corner.netlist)):
             self.session.run(f"let dac_branch{index} = {vector}")
