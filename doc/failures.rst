@@ -806,3 +806,151 @@ A model card that named the new third-order parameters loaded into an
 model first, but the model session did not check it. The session now refuses
 a compiled model older than ``model/qtank.va`` and any card that ngspice
 reports a parameter of as unrecognized (``tests/python/test_model.py``).
+
+
+24. The cascoded reference loop found other operating points
+============================================================
+
+The PTAT loop of qtank_bias was first cascoded with wide-swing mirrors, the
+gate of each diode taken from the drain of its cascode, and the cascode gates
+made from a resistor drop in series with a diode. At tt and 27 C the
+operating point settled with GP at 0.06 V and the nfet cascode gate at
+1.60 V, and the DAC reference read 0.06 uA. The pfet cascode, not the diode,
+then set the current of MPA. With true diodes on MNA and MPA and cascodes on
+MNB and MPB only, a cascode gate made from the loop current through
+9.2 kOhm still left a second state: 5 uA in the loop with the drain of MNB at
+46 mV, where MNB in triode and the falling gate agree. The nfet cascode gate is
+now the sum of two diodes that copy MNA and the cascode, which holds the drain
+of MNB at the voltage of GN at any current, and the pfet cascode gate is a
+diode less the loop current through RCP. These ran in scratch decks of the
+bias and the DAC alone (not kept).
+
+25. Two stacked pfet diodes at 1.71 V and -40 C
+===============================================
+
+The pfet cascode gate was first the sum of two pfet diodes. With 40 um pfets
+each needs 0.83 V at ss, -40 C and 1.71 V, so the leg that makes the gate ran
+out of headroom (VCP at 0.10 V, its nfet in triode) and the DAC reference
+moved 1.0 % from 1.71 to 1.89 V there (scratch deck of the bias). The pfets
+of the loop and its copies are now 80 um wide and the gate is one diode less
+the drop across RCP, which leaves MPB and its copies about 0.4 V at ss,
+-40 C and 1.71 V and 0.5 V at tt. The reference now moves 0.27 to 0.38 % over
+the supply range at the four corners (``startup`` bench).
+
+26. A low-Vt loop gave the reference too steep a law
+====================================================
+
+To free headroom the loop was first built from low-Vt nfets, with about
+2 uA taken off X through a resistor (0.723 of the 27 C value at -40 C and
+1.221 at 85 C, at tt). The ``drift`` bench on that working copy gave onsets
+of 31 at -40 C and 28 at 85 C at tt and 36 and 32 at ss, and a loaded Q of up
+to 30.28 at ss, searched at -40 C and run at 85 C. The current through the
+resistor barely changes with temperature, because MND sits near its
+zero-temperature-coefficient point, so it acts as the fixed share of the
+bench reference did. The loop is now built from regular nfets near weak
+inversion (MNA 40 um, MNB 320 um) with low-Vt cascodes, and 2 uA through R2
+(0.775 and 1.194 at tt). The ``drift`` bench gives onsets 30 and 30 at tt,
+34 and 32 at ss and 25 and 27 at ff (commit cbf1e16).
+
+27. The select's balance at 27 C followed the threshold corner
+==============================================================
+
+The COILTC legs first added loop current into X and took V(X)/R out of it,
+equal at 27 C and tt. V(X) is the gate voltage of MND, so the balance moved
+with the threshold corner: the select's value at 27 C fell 8 % at ss and rose
+8.6 % at ff, and with a coil whose loss follows the top metal the ``coildrift``
+bench read onsets of 49 at -40 C and 38 at 85 C at ss (loaded Q up to 37.6)
+and 23 and 27 at ff (Q 17.5 to 33.4). The current taken out is now VBE/R from
+a pnp (sky130_fd_pr__pnp_05v5_W3p40L3p40, eight in parallel) with a level
+shift up and down through two low-Vt nfets, which moves the balance by
+-1.5 % at ss and +1.7 % at ff and falls 0.3 %/K, so the legs need less
+current for the same slope.
+
+28. The top-metal select across the passive corners
+===================================================
+
+With a coil whose series loss follows the kit's top metal, the onset current
+must rise from -40 to 85 C by a factor that depends on the passive corner,
+not only on the coil. The select is set at tt, so ss (resistors and MIMs
+high) needs a shallower law and ff (both low) a steeper one. Splitting the
+corners at the ss process on the same working copy, the ``coildrift`` onsets
+at -40 and 85 C were 43 and 37 with both high, 48 and 46 with high resistors
+and low MIMs, 21 and 23 with low resistors and high MIMs, and 22 and 28 with
+both low. With the bias resistors alone made 15 % longer at tt the onsets
+moved from 34 and 32 to 42 and 39, so the reference's own scale explains
+little of it, and the tank's passives the rest. A select that does not know
+the passive corner therefore holds the code to about ±12 % at best, which is
+where the loaded Q reaches the row limits. The attempts below ran the
+``coildrift`` bench on working copies between commits 2de1939 and cbf1e16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Attempt
+     - Select legs
+     - Loaded Q, least to highest (onsets at -40 and 85 C)
+   * - 1
+     - 38 um of loop current and VBE/R, moderate-inversion loop
+     - tt 21.7 to 25.5 (33, 33); ss 21.4 to 29.97 (42, 37); ff 18.7 to 35.2
+       (24, 28)
+   * - 2
+     - 40 um
+     - tt 22.6 to 26.7 (34, 32); ss 20.6 to 30.6 (43, 37); ff 19.0 to 29.2
+       (25, 27)
+   * - 3
+     - 39 um
+     - tt 21.8 to 24.8 (33, 32); ss 21.0 to 30.3 (42, 37); ff 18.8 to 29.8
+       (24, 27)
+   * - 4
+     - 2, with the DAC's cascode resistor at 12 um instead of 9 for more
+       headroom at small references
+     - ss 20.9 to 31.4 (43, 36); not kept
+   * - 5
+     - the loop near weak inversion, 39 um
+     - tt 22.1 to 24.9; ss up to 30.7; ff 19.3 to 28.9
+   * - 6
+     - 5 with 37.8 um, balanced at 27 C
+     - tt 21.8 to 25.1 (35, 34); ss 22.6 to 27.0 (41, 38); ff 19.4 to 29.3
+       (28, 31)
+
+Attempt 6 is the present design (commit cbf1e16, with the reference 5 % lower
+as section 29 gives). Every coil drift row is met, but ff keeps only 0.65 of
+loaded Q below 30. A pfet diode in place of the
+DAC's cascode resistor kept the DAC's gain within 3 % from 4 to 50 uA in a
+scratch deck, but it lowered the IDAC node until the bias's output cascode
+left saturation, and no code reached onset at tt and ss, so it was not kept.
+
+29. The DAC's top code and the operating point's tolerance
+==========================================================
+
+With the new reference 5 % above the old one at ss_cold, the DAC's top step
+(code 62 to 63) came out 0.42 LSB short there (``core`` bench), because the
+switches and cascodes of the top bits run out of headroom at the full 237 uA.
+MI and MIC are now 6 um instead of 6.3, which brings the reference at ss_cold
+back to 14.5 uA. The ``core`` bench then read 0.24 LSB at ss_cold and
+0.11 LSB at tt, both at code 50, where one code alone was low. The cascoded
+reference has a high output impedance, and ngspice's default relative
+tolerance of 1e-3 left the operating point's DAC current that far off. The
+DAC current is now solved to a relative tolerance of 1e-6, and the largest
+DNL is 0.025 LSB at ss_cold (``core`` bench, commit cbf1e16).
+
+30. Trapezoidal ringing in the start-up testbench
+=================================================
+
+The start-up bench's ripple figure rose from 0.6 to 3 % with the new bias. A
+scratch transient of the bias and DAC at ss and -40 C showed the DAC reference
+swinging 0.90 uA peak to peak with the trapezoidal rule, most of it at half
+the step rate, against 0.18 uA with Gear, where only the 100 MHz ripple
+remains. The testbench now integrates with Gear.
+
+31. The system transient costs more with the new reference
+==========================================================
+
+The new qtank_bias has 51 devices against 17, and the system transient's
+cost per time point rose with them. The same transient at tt took 591 s
+with the new bias and 481 s with the old one (two runs side by side on this
+machine, 287 400 time points each), and 9.2 CPU minutes alone in the system
+bench at commit cbf1e16. The time points and iterations are the same, so the
+extra cost is device evaluation. The CPU budget of a system run stays open
+(section 14).
