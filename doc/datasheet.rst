@@ -19,7 +19,10 @@ capacitor and a 5-bit switched-MIM bank. A source-follower buffer drives a
 Most of the tank loss is cancelled by a differential source follower with
 capacitive feedback, the CMOS form of the differential common-collector
 negative resistance. Its current, and with it the loaded Q, is set by a 6-bit
-current DAC. The DAC code is found on the chip in test mode. An on-chip
+current DAC. The DAC's reference is made on the chip with the temperature law
+of the cell's onset current, and two static pins (COILTC1, COILTC0) steepen
+that law for a coil whose loss rises as it warms. The DAC code is found on the
+chip in test mode. An on-chip
 sequencer kicks the tank, a peak detector and a StrongARM comparator report
 whether it oscillates, and a successive-approximation search finds the onset
 code. A fixed back-off from the onset then gives the code for normal operation.
@@ -38,7 +41,7 @@ are connected.
          100 ohm src   |   [qtank_coil] [qtank_core: negres + tuning bank] <-- TUNE[4:0]
                        |          ||          ^ QBIAS
      IREF --[qtank_bias]-----------------[qtank_dac] <-- QCODE[5:0]
-                                  ||
+                ^ COILTC[1:0]     ||
                             [qtank_peak] -> [qtank_strongarm] -> FLAG
                               ^ KICK, HOLD_RST, TEST     ^ CMP_CLK
                                       |                  |
@@ -67,7 +70,9 @@ The pins of ``ikat_qtank`` are listed below in the order of its subcircuit.
      - drives 100 ohm differential
    * - IREF
      - input
-     - 50 uA reference current into the bias mirror
+     - 50 uA ±5 % reference current into the bias mirror of the gm stage,
+       buffer and detector, with a temperature coefficient from -1.5e-3 to
+       +3.3e-3/K. The DAC reference does not use it.
    * - TUNE4 to TUNE0
      - input
      - code of the switched-MIM bank, about 27 fF differential a step
@@ -76,6 +81,10 @@ The pins of ``ikat_qtank`` are listed below in the order of its subcircuit.
      - input
      - Q-enhancement DAC code, about 145 uA of cell current per side a step at
        tt, rising with temperature as the onset current does
+   * - COILTC1, COILTC0
+     - input, static
+     - temperature slope of the DAC reference, chosen for the coil
+       (section 5). 0 for a coil of flat Q, the specification's
    * - TEST
      - input
      - enables the peak detector and the comparator, which draw no current
@@ -119,11 +128,11 @@ The part is tuned and signed off into 100 ohm differential between OUTP and
 OUTN, and the figures of section 3 hold for that load. The source-follower
 buffer is not unilateral, so the load reaches back into the tank and moves its
 centre frequency and Q. At tt and the back-off code the buffer's differential
-output impedance at 1950 MHz is 29.5 + j74.7 ohm. It is taken with an AC
+output impedance at 1950 MHz is 28.8 + j75.8 ohm. It is taken with an AC
 current into the output pins, the load removed and the input quiet.
 
 The table below gives the response and the tank at tt for four loads, each at
-the tuning and back-off codes (12 and 14) that the search finds into 100 ohm.
+the tuning and back-off codes (12 and 15) that the search finds into 100 ohm.
 The net conductance is that of the tank at its zero-susceptance frequency f0,
 and the gain of the open output is its open-circuit voltage gain.
 
@@ -137,115 +146,134 @@ and the gain of the open output is its open-circuit voltage gain.
      - Gain at 1950 MHz (dB)
      - Net conductance at f0 (mS)
    * - 100 ohm
-     - 1946.4
-     - 22.3
-     - 14.38
-     - 1.23
+     - 1946.5
+     - 22.6
+     - 14.50
+     - 1.21
    * - 200 ohm
-     - 1955.4
-     - 25.0
-     - 16.23
-     - 1.09
+     - 1955.5
+     - 25.4
+     - 16.36
+     - 1.08
    * - Open
-     - 1966.5
-     - 29.7
-     - 17.84
-     - 0.92
+     - 1966.6
+     - 30.2
+     - 17.96
+     - 0.90
    * - 100 ohm with 0.5 pF across it
-     - 1940.4
-     - 28.2
-     - 15.95
-     - 0.98
+     - 1940.5
+     - 28.7
+     - 16.10
+     - 0.97
 
 A lighter load lowers the tank loss, which raises the Q and moves the peak up.
-With the output open the Q rises by 33 % and the peak lies 16.5 MHz above
+With the output open the Q rises by 34 % and the peak lies 16.6 MHz above
 1950 MHz, beyond the specification's limit on the peak offset (section 3). The
 capacitance moves the peak down and raises the Q as well.
 
 None of these loads makes the tank oscillate at the back-off code. The net
 conductance at f0 stays positive with every load at the back-off codes that
-onset-1, onset and onset+1 give, and its least value over them is 0.80 mS, with
+onset-1, onset and onset+1 give, and its least value over them is 0.90 mS, with
 the output open.
 
 The figures come from the ``load`` testbench of ``benches/crossings.toml`` on
-the extracted core, run on commit dcadef9 with
+the extracted core, run on commit d7cfa41 with
 ``signoff sim benches/crossings.toml load --corner tt --samples 0 -j 1``.
 
-5. Temperature and coil
-=======================
+5. Temperature, supply and coil
+===============================
 
 The cell's onset current rises with temperature faster than absolute
-temperature, and almost equally at every process corner. With a constant DAC
-reference the DAC current at onset was 138.7, 184.0 and 233.2 uA at -40, 27 and
-85 C at tt, and the onset code moved from 22 to 36 over the range. qtank_bias
-now gives the DAC reference the same law: a PTAT current from a self-biased
-loop, less a fixed share of the bench reference. The onset code therefore holds
-still over temperature at each process corner, and a code found once, at
-production test or at power-up, holds from -40 to 85 C. The search still runs
-at every power-up.
+temperature, and almost equally at every process corner (at tt the DAC current
+at onset was 138.7, 184.0 and 233.2 uA at -40, 27 and 85 C with a constant
+reference). qtank_bias makes the DAC reference on the chip with the same law.
+The reference is the current of a cascoded PTAT loop, whose devices run near
+weak inversion, less about 2 uA taken off through a poly resistor (R2), and it
+uses nothing of IREF. The loop resistor (RP) sets the DAC's scale, 21.6 uA of
+reference and 5.49 uA a DAC step at 27 C typical, and the loop and R2 set its law,
+0.775 of the 27 C value at -40 C and 1.194 at 85 C at tt. The loop's branches
+and outputs are cascoded, so the reference moves 0.27 to 0.38 % from 1.71 to
+1.89 V at the four corners (``startup`` testbench). The onset code therefore
+holds still over temperature and supply at each process corner, and a code
+found once, at production test or at power-up, holds from -40 to 85 C and over
+the supply range. The search still runs at every power-up.
 
-The drift testbench searches at -40 C and at 85 C with the process and supply
-of a corner, then runs each end's tuning code and its three back-off codes
-(from onset-1, onset and onset+1) at the other end. Its figures are listed
-below, worst over the three back-off codes, from the CI run of commit dcadef9
-on the extracted core.
+The drift testbenches search at one condition with the process of a corner,
+then run that condition's tuning code and its three back-off codes (from
+onset-1, onset and onset+1) at the other condition. The temperature steps run
+-40 C against 85 C at the corner's supply, and the supply steps 1.71 V against
+1.89 V at the corner's temperature. The figures below are the worst over the
+three back-off codes, from the CI run of commit d7cfa41 on the extracted core.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 40 15 15 15 15
 
    * - Figure
-     - tt (1.80 V)
-     - ss (1.71 V)
-     - ff (1.89 V)
+     - tt (1.80 V, 27 C)
+     - ss (1.71 V, 85 C)
+     - ss_cold (1.71 V, -40 C)
+     - ff (1.89 V, -40 C)
    * - Onset code at -40 C and at 85 C
-     - 28, 28
-     - 33, 33
-     - 22, 23
+     - 30, 30
+     - 34, 32
+     -
+     - 25, 27
    * - Searched at -40 C, run at 85 C: loaded Q
-     - 22.2 to 24.5
-     - 22.6 to 24.6
-     - 20.3 to 22.8
-   * - Searched at -40 C, run at 85 C: gain, rejection (dB)
-     - 13.11, 11.48
-     - 13.26, 11.41
-     - 11.54, 10.82
+     - 22.7 to 25.0
+     - 24.8 to 27.2
+     -
+     - 19.2 to 21.2
    * - Searched at 85 C, run at -40 C: loaded Q
-     - 21.0 to 23.1
-     - 20.0 to 21.6
-     - 21.8 to 24.9
-   * - Searched at 85 C, run at -40 C: gain, rejection (dB)
-     - 15.37, 10.88
-     - 14.48, 10.24
-     - 16.14, 10.64
-   * - Least net conductance at f0 (mS)
-     - 1.12
-     - 1.11
-     - 1.10
+     - 21.1 to 23.1
+     - 19.8 to 21.3
+     -
+     - 22.7 to 25.5
+   * - Least gain and rejection over both ways (dB)
+     - 13.31, 10.92
+     - 14.09, 10.15
+     -
+     - 11.07, 10.41
+   * - Onset code at 1.71 V and at 1.89 V
+     - 30, 29
+     - 32, 31
+     - 34, 32
+     - 26, 25
+   * - Searched at 1.71 V, run at 1.89 V: loaded Q
+     - 23.2 to 25.7
+     - 24.0 to 26.3
+     - 22.5 to 24.4
+     - 22.2 to 24.9
+   * - Searched at 1.89 V, run at 1.71 V: loaded Q
+     - 20.1 to 21.9
+     - 21.0 to 22.8
+     - 19.8 to 21.3
+     - 18.8 to 20.8
+   * - Least gain and rejection over both ways (dB)
+     - 13.10, 10.65
+     - 12.62, 10.83
+     - 14.38, 10.15
+     - 14.40, 10.04
 
-A latched code therefore tolerates the whole temperature step of 125 K, from
--40 to 85 C or back, with the loaded Q inside 18 to 30 and the rejection at
-least 10.2 dB. The whole circuit with its sequencer gives the same result
-(``make sequence`` at commit 9b90c3f, ss at 1.71 V, extracted core): searched at 85 C (onset
-33, searched 33, latched code 17) and run at -40 C it gives Q 21.6 and
-10.82 dB of rejection, and searched at -40 C (onset 33, searched 34, latched
-code 17) and run at 85 C it gives Q 24.6 and 12.07 dB.
+The bench reference IREF feeds only the gm stage, the buffer and the
+detector. Its tolerance of ±5 % moves the supply current at tt to 19.57 mA
+(``current`` testbench with 52.5 uA), and its temperature coefficient moves
+the tank's loading a little. With IREF = 50 uA (1 + tc (T - 27 C)), the drift
+testbench gives a loaded Q of 19.1 to 27.4 and at least 9.61 dB of rejection both
+ways at tt, ss and ff for tc = -1.5e-3/K and +3.3e-3/K (``irefdrift``
+testbench, same CI run).
 
-The poly resistor of the PTAT loop spreads from one process corner to another
-by 14 %, and the fixed share taken off makes that about 20 % of the DAC
-reference. Every onset code moves with it, from 22 at ff to 33 at ss and 23 to
-36 over the crossing corners, all inside the sequencer's window of codes 12
-to 56.
+The loop resistor spreads by 14 % from one passive corner to another, and
+every onset code moves with it, from 25 at ff to 34 at ss_cold at the
+corners, all inside the sequencer's window of codes 12 to 56.
 
 Every row is judged with the specification's coil, Q 8 at 1950 MHz at every
 temperature. A coil's Q has a tolerance, and a coil drawn in the top metal loses
 Q as it warms. The cell's most negative conductance over the DAC codes is at
 least 1.15 times the whole tank loss at every corner and crossing (1.31 at ss
-is the least at the corners), and 1.18 to 1.21 times with 10 % more coil loss
-at the hot corners, where the onsets lie at codes 27 to 39 and the search
-stays within 1 LSB. The least coil Q at 85 C is listed below. The first column
-keeps onset-1 and onset+1 at least four codes inside the window, and the
-second lets any code reach onset.
+is the least at the corners). The least coil Q at 85 C is listed below. The
+first column keeps onset-1 and onset+1 at least four codes inside the window,
+and the second lets any code reach onset.
 
 .. list-table::
    :header-rows: 1
@@ -256,35 +284,100 @@ second lets any code reach onset.
      - Least coil Q, window kept
      - Least coil Q, any onset
    * - ss, 1.71 V
-     - 33, 39
+     - 32, 39
      - 6.45
      - 5.97
    * - ss, 1.71 V, low passives
-     - 23, 27
+     - 27, 33
+     - 6.30
      - 6.11
-     - 6.06
    * - ff, 1.71 V, low passives
-     - 25, 30
-     - 6.06
-     - 5.88
+     - 28, 34
+     - 6.20
+     - 5.93
 
 Every onset therefore stays inside the window down to a coil Q of 6.45 at 85 C
-(``make coilmargin`` at commit dcadef9, the ``coilmargin`` testbench on the
+(``make coilmargin`` at commit cbf1e16, the ``coilmargin`` testbench on the
 extracted core, coil loss in steps of 0.01).
 
 A coil whose series loss follows the kit's top-metal coefficient (3.5e-3/K,
-Q 8 at 27 C, 10.5 at -40 C and 6.66 at 85 C) moves the onset with temperature,
-because the DAC reference follows the cell and not the coil. The onset code is
-19 at -40 C and 41 at 85 C at tt, 23 and 47 at ss, and 15 and 34 at ff, all
-found by the search. A code latched at one end no longer holds at the other.
-Searched at -40 C and run at 85 C the loaded Q falls to 9.9 to 11.7 and the
-rejection to 5.9 to 6.3 dB, and searched at 85 C and run at -40 C the tank
-oscillates (net conductance -0.16 to -0.45 mS). With such a coil a latched code
-tolerates a step of 15 K about 27 C at tt: from 27 to 42 C and back the loaded
-Q stays within 19.5 to 27.5, and from 12 to 27 C and back within 18.4 to 29.2,
-with at least 10.0 dB of rejection. The search must then run again after a
-larger temperature change (``make coilmargin`` at commit dcadef9, the
-``drift`` testbench on the extracted core at the corners named ``*_metal_coil``).
+Q 8 at 27 C, 10.5 at -40 C and 6.66 at 85 C) needs a steeper reference,
+because its loss rises with temperature on top of the cell's own law. The
+two static pins COILTC1 and COILTC0 select that slope. Each step adds loop
+current into the reference's summing node and takes an equal VBE/R current
+off it at 27 C typical, so the value at 27 C stays and the slope grows. The
+table gives the coil each select suits, found with the drift testbench at tt
+(``make coilmargin`` at commit cbf1e16 and ``signoff sim`` of the drift
+testbench at the same commit).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 58
+
+   * - COILTC
+     - Coil series loss
+     - Drift testbench at tt, -40 C against 85 C
+   * - 0
+     - flat (the specification's coil)
+     - onsets 30 and 30, loaded Q 21.1 to 25.0
+   * - 1
+     - 1.75e-3/K
+     - onsets 31 and 32, loaded Q 20.6 to 25.1
+   * - 2
+     - 3.5e-3/K, the kit's top metal
+     - onsets 35 and 34, loaded Q 21.8 to 25.1
+   * - 3
+     - about 6e-3/K
+     - onsets 40 and 42, loaded Q 21.8 to 32.6 (44 and 38, Q 23.2 to 32.1,
+       with 5.25e-3/K)
+
+With the top-metal coil and COILTC = 2 the ``coildrift`` testbench runs
+-40 C against 85 C at tt, ss and ff in CI, and every coil drift row is met
+(CI run of commit d7cfa41).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, top-metal coil, COILTC = 2
+     - tt (1.80 V)
+     - ss (1.71 V)
+     - ff (1.89 V)
+   * - Onset code at -40 C and at 85 C
+     - 35, 34
+     - 41, 38
+     - 28, 31
+   * - Searched at -40 C, run at 85 C: loaded Q
+     - 21.8 to 23.8
+     - 24.7 to 27.0
+     - 19.4 to 21.4
+   * - Searched at 85 C, run at -40 C: loaded Q
+     - 23.4 to 25.1
+     - 22.6 to 23.9
+     - 26.6 to 29.3
+   * - Least gain and rejection over both ways (dB)
+     - 13.02, 11.28
+     - 14.07, 11.17
+     - 11.26, 10.41
+
+The needed slope depends on the passive corner as well as on the coil, so one
+select holds the code to about ±12 %, and ff keeps only 0.65 of loaded Q
+below 30 (design failures note, section 28). The select's law is close to
+linear in temperature while the coil's need is not, so the onset at 27 C lies
+about 15 % below that at either end (29 against 34 and 35 at tt). A code
+latched at 27 C therefore holds for a step of 40 K either way (loaded Q 18.3
+to 27.4 from 27 to 67 C, 20.7 to 24.8 from -13 to 27 C), and one latched at
+either end holds at the other, but a code latched at 27 C and run at 85 C
+gives a loaded Q of 17.0 (``make coilmargin`` and ``signoff sim`` of the drift
+testbench at commit cbf1e16, tt).
+
+A wrong select makes a latched code fail. The flat coil with COILTC = 2 gives
+onsets of 51 at -40 C and 24 at 85 C, so a code searched hot and run cold
+oscillates (net conductance -0.19 mS) and one searched cold and run hot gives
+a loaded Q of 11.8 and 6.4 dB of rejection. The top-metal coil with
+COILTC = 0 gives onsets of 20 and 43, with the same two failures (-0.22 mS,
+Q 11.5 and 6.3 dB). The search at power-up still finds the right code for the
+temperature it runs at, whatever the select.
 
 6. Test mode
 ============
@@ -500,7 +593,7 @@ so the model meets the block's fall near the 1 dB swing and not only at small
 signal.
 
 The fitted values at each corner's own codes are listed below, from the
-``model`` testbench of the CI run of commit dcadef9, with the gain error that
+``model`` testbench of the CI run of commit d7cfa41, with the gain error that
 the model_agreement row judges.
 
 .. list-table::
@@ -513,10 +606,10 @@ the model_agreement row judges.
      - ss_cold
      - ff
    * - Tuning code, back-off code
-     - 12, 14
+     - 12, 15
+     - 4, 16
      - 4, 17
-     - 4, 17
-     - 22, 11
+     - 22, 13
    * - gm (mS)
      - 8.39
      - 7.31
@@ -533,25 +626,25 @@ the model_agreement row judges.
      - 2.097, 23.4
      - 1.766, 16.6
    * - Cell conductance at the back-off code (mS)
-     - 2.48
      - 2.50
-     - 2.27
-     - 2.39
+     - 2.42
+     - 2.25
+     - 2.44
    * - Buffer gain into 100 ohm (dB), r_out (ohm)
      - -2.37, 23.7
      - -2.46, 26.8
      - -2.02, 21.1
      - -2.13, 18.7
    * - Gain at 1950 MHz, model and transistors (dB)
-     - 14.40, 14.38
-     - 14.01, 14.00
-     - 15.13, 15.14
-     - 16.06, 16.04
+     - 14.51, 14.50
+     - 13.36, 13.34
+     - 15.01, 15.02
+     - 16.38, 16.38
    * - Gain error (dB)
-     - 0.023
-     - 0.012
-     - 0.007
-     - 0.021
+     - 0.006
+     - 0.017
+     - 0.008
+     - 0.001
 
 The model's compression is listed below from the same run. The transistor
 figures are those of the extracted core at the nominal back-off code. The
@@ -567,15 +660,15 @@ model_compression row limits the error to 1 dB.
      - ss_cold
      - ff
    * - Back-off code
-     - 14
+     - 15
+     - 16
      - 17
-     - 17
-     - 11
+     - 13
    * - k_large (1/V\ :sup:`2`)
      - 0.36
-     - 0.27
-     - 0.55
-     - 0.55
+     - 0.29
+     - 0.56
+     - 0.54
    * - k_gm (1/V\ :sup:`2`)
      - 4.52
      - 3.82
@@ -587,20 +680,20 @@ model_compression row limits the error to 1 dB.
      - 0.094
      - 0.079
    * - Output 1 dB compression, model (dBm)
-     - -4.07
-     - -3.81
-     - -4.76
+     - -4.10
+     - -3.84
+     - -4.74
      - -4.72
    * - Output 1 dB compression, extracted core (dBm)
-     - -4.66
-     - -4.31
-     - -5.09
-     - -5.06
+     - -4.69
+     - -4.30
+     - -5.08
+     - -5.17
    * - Error (dB)
      - 0.59
-     - 0.50
-     - 0.33
+     - 0.46
      - 0.34
+     - 0.45
 
 The bank and loss fits are set to be exact at the chosen tuning code, so the
 model's error grows away from it. ``make model`` carries the model over all 32
@@ -608,7 +701,7 @@ tuning codes and all 64 DAC codes at each corner, finds where its own ring test
 says the tank oscillates, and compares six code pairs that no testbench
 visits with transistor runs.
 
-The sweep's results are listed below (``make model`` at commit dcadef9, run
+The sweep's results are listed below (``make model`` at commit d7cfa41, run
 by ``make plots``). The errors are the largest over the code pairs of a
 corner, six where none falls on the chosen tuning code, and the model's onset
 comes from its own ring test after a kick.
@@ -628,37 +721,39 @@ comes from its own ring test after a kick.
      - 6
      - 5
    * - Peak frequency error (MHz)
-     - 6.9
-     - 5.5
+     - 6.8
      - 5.3
-     - 5.1
+     - 5.4
+     - 4.8
    * - Peak gain error (dB)
      - 0.30
-     - 0.22
+     - 0.23
      - 0.16
-     - 0.57
+     - 0.67
    * - Loaded Q error
      - 5.1 %
-     - 2.2 %
      - 2.1 %
-     - 4.5 %
+     - 2.1 %
+     - 5.5 %
    * - Onset at the chosen tuning code, model and transistors
-     - 28, 28
-     - 33, 33
-     - 33, 33
-     - 22, 22
+     - 29, 29
+     - 32, 32
+     - 34, 34
+     - 25, 25
    * - Model onset over the tuning codes
-     - 20 to 45
+     - 21 to 48
      - 28 to none
      - 30 to none
-     - 14 to 25
+     - 16 to 29
 
 "None" means that no DAC code reaches onset at tuning codes 21 and up at ss
 and 28 and up at ss_cold, where the model's centre frequency lies at 1770 MHz
 or below.
 
 The model leaves out noise, the supply and its ripple, common-mode behaviour,
-the test-mode blocks (detector, comparator and kick) and the sequencer. The
+the test-mode blocks (detector, comparator and kick) and the sequencer. Its
+card is fitted at each corner's own temperature with COILTC at 0 and has no
+temperature law, so the coil select is not modelled. The
 cell's conductance is taken at 1950 MHz, and the three large-signal
 coefficients at the back-off code with one tone at 1950 MHz, and all are used at
 every frequency and code. The gm stage is fitted with its tank pins held at
@@ -673,24 +768,24 @@ folders of the testbenches and of the model sweep.
 .. figure:: response.png
 
    Gain from the input pins into 100 ohm at each corner's back-off code,
-   extracted core, from ``make plots`` at commit dcadef9.
+   extracted core, from ``make plots`` at commit d7cfa41.
 
 .. figure:: conductance.png
 
    Net tank conductance at f0 against QCODE in the core testbench at every
-   corner, extracted core, from ``make plots`` at commit dcadef9.
+   corner, extracted core, from ``make plots`` at commit d7cfa41.
 
 .. figure:: compression.png
 
    Output against input power at the corner with the lowest compression point
    and its nominal back-off code, with the 1 dB point marked, extracted core,
-   from ``make plots`` at commit dcadef9.
+   from ``make plots`` at commit d7cfa41.
 
 .. figure:: tuning.png
 
    Centre frequency of the behavioural model against TUNE at every corner,
    at the back-off code, from the model sweep of ``make plots`` with the
-   commit dcadef9.
+   commit d7cfa41.
 
 .. figure:: core_layout.png
 

@@ -430,7 +430,10 @@ another run.
        The onset codes at -40 and 85 C are 28 and 28 at tt, 33 and 33 at ss
        and 22 and 23 at ff. The back-off is half the onset code (b = 16),
        which centres the loaded Q at both ends. Five attempts are in the
-       design failures note, section 21.
+       design failures note, section 21. The share of the bench reference
+       was later replaced by a cascoded loop with no share of IREF (R32),
+       with onset codes of 30 and 30 at tt, 34 and 32 at ss and 25 and 27
+       at ff.
      - ``drift`` bench at tt, ss and ff (rows drift_rejection, drift_gain,
        drift_q_low, drift_q_high); ``startup`` bench at every corner (row
        bias_startup); ``make sequence``
@@ -458,3 +461,77 @@ another run.
      - ``tests/python/test_well_junction.py``,
        ``tests/python/test_model.py``; ``signoff run
        signoff/qtank_core.toml``
+
+
+6. Review of the temperature law
+================================
+
+The review of the temperature law re-ran CI on a clean clone and then gave
+the bench reference IREF a tolerance and a temperature coefficient, changed
+the supply after the search, loaded the netlists with ngspice's model check
+on and put extra capacitance on the tank nodes. The last finding (R36) is
+taken up when the gm stage and the buffer are drawn. Figures below come from
+the CI run of commit d7cfa41 unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R32
+     - About a third of the DAC reference was a share of IREF taken off the
+       PTAT current, so IREF's own temperature coefficient bent the onset
+       law, and the drift Q rows failed at ff for +0.75e-3/K and more.
+     - high
+     - The DAC reference no longer uses IREF. It is the current of a
+       cascoded PTAT loop near weak inversion (MNA, MNB and RP) less about
+       2 uA of V(X)/R2 taken off at X, so RP sets the DAC's scale and the
+       loop its temperature law. IREF feeds only the gm stage, buffer and
+       detector bias, and the pin table states its tolerance (±5 %) and the
+       temperature coefficients the design holds (-1.5e-3 to +3.3e-3/K).
+     - ``irefdrift`` bench at tt, ss and ff (rows iref_drift_rejection,
+       iref_drift_gain, iref_drift_q_low, iref_drift_q_high)
+   * - R33
+     - The supply current row left IREF about 8 % of room (19.63 mA with
+       IREF 5 % high).
+     - medium
+     - The pin table states IREF at 50 uA ±5 %, and the current bench runs
+       again with 52.5 uA. The supply current at tt is 18.88 mA, and
+       19.57 mA with IREF at the top of its tolerance.
+     - ``current`` bench (row supply_current_iref_high at tt)
+   * - R34
+     - The DAC reference rose 3.6 to 5.5 % from 1.71 to 1.89 V, and codes
+       found at one supply gave a loaded Q of 18.5 at the other.
+     - medium
+     - MNB and MPB are cascoded with their drains held at the diodes'
+       levels (two diodes that copy MNA and the cascode, and a diode less
+       the drop across RCP), and the outputs MPO, MIC and the select legs
+       are cascoded too. The reference moves 0.27 to 0.38 % over the supply
+       range at the four corners.
+     - ``startup`` bench (row bias_supply, at most 1 %); ``supplydrift``
+       bench at every corner (rows supply_drift_rejection,
+       supply_drift_gain, supply_drift_q_low, supply_drift_q_high)
+   * - R35
+     - The start-up pull-up XMSU (pfet_01v8, 0.42 by 20 um) lay in a bin
+       whose ss parameters give Pclm < 0, and signoff's runs simulate it
+       with the model check off.
+     - low
+     - The pull-up is 0.42 by 8 um, inside a valid bin at every corner. A
+       bench loads the whole resonator's deck with ngspice's model check on
+       and runs its operating point at every corner.
+     - ``modelcheck`` bench at every corner (row model_check, no device
+       refused)
+
+The review also found that a coil whose loss follows the kit's top-metal
+coefficient (3.5e-3/K) moved the onset from code 19 at -40 C to 41 at 85 C
+at tt, so that a latched code held for only about 15 K. Two static pins,
+COILTC1 and COILTC0, now steepen the DAC reference's law through legs that
+add loop current to X and take VBE/R off it, equal at 27 C, so the value at
+27 C stays. COILTC = 2 suits the top-metal coil, and the ``coildrift`` bench
+judges it at tt, ss and ff (rows coil_drift_rejection, coil_drift_gain,
+coil_drift_q_low, coil_drift_q_high). How far one select can serve every
+passive corner is recorded in the design failures note, section 28.

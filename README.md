@@ -24,7 +24,7 @@ back-off sets normal operation.
      100 ohm src   |   [qtank_coil] [qtank_core: negres + tuning bank] <-- TUNE[4:0]
                    |          ||          ^ QBIAS
  IREF --[qtank_bias]-----------------[qtank_dac] <-- QCODE[5:0]
-                              ||
+            ^ COILTC[1:0]     ||
                         [qtank_peak] -> [qtank_strongarm] -> FLAG
                           ^ KICK, HOLD_RST, TEST     ^ CMP_CLK
                                   |                  |
@@ -34,7 +34,7 @@ back-off sets normal operation.
 ## 1. Results
 
 Every figure in the first three tables comes from one CI run, `make test` on a
-clean clone of commit dcadef9 with an empty HOME (`signoff run` on
+clean clone of commit d7cfa41 with an empty HOME (`signoff run` on
 `signoff/ikat_qtank.toml` and `signoff/qtank_core.toml`, verdicts SIGNOFF PASS
 and SIGNOFF PASS). The datasheet (`doc/datasheet.rst`) carries the same
 figures with the typical value beside each worst one.
@@ -52,38 +52,46 @@ and onset+1 give, unless the row names fewer corners.
 
 | Row | Limit | Result | Where | View |
 |---|---|---|---|---|
-| Peak offset from 1950 MHz | at most 10 MHz | 3.62 MHz | ss_cold | extracted core |
-| Rejection at 2110 MHz | at least 8 dB | 10.24 dB | ss_cold | extracted core |
-| Gain at 1950 MHz, input pins to 100 ohm | at least 3 dB | 13.26 dB | ss | extracted core |
-| Noise figure at 1950 MHz (source at 290 K) | at most 15 dB | 11.24 dB | ss | extracted core |
-| Output 1 dB compression | at least -6 dBm | -5.38 dBm | ff | extracted core |
+| Peak offset from 1950 MHz | at most 10 MHz | 4.13 MHz | tt | extracted core |
+| Rejection at 2110 MHz | at least 8 dB | 10.46 dB | ff | extracted core |
+| Gain at 1950 MHz, input pins to 100 ohm | at least 3 dB | 13.34 dB | ss | extracted core |
+| Noise figure at 1950 MHz (source at 290 K) | at most 15 dB | 11.26 dB | ss | extracted core |
+| Output 1 dB compression | at least -6 dBm | -5.17 dBm | ff | extracted core |
 | VDD to output at 100 MHz, 8 mismatch samples a corner | at least 30 dB | 85.1 dB | ff, sample 5 | extracted core |
-| Searched onset against small-signal onset | at most 1 LSB | 1 LSB | ss_cold | extracted core |
+| Searched onset against small-signal onset | at most 1 LSB | 1 LSB | ss | extracted core |
 | The same with 6 mismatch samples | at most 1 LSB | 1 LSB | tt | extracted core |
 | The same with 5 mismatch samples at ss_cold (own row) | at most 1 LSB | 1 LSB | ss_cold | extracted core |
-| Ring-down at the back-off code | at least 0 dB | 21.4 dB | ss | extracted core |
-| Supply current, test mode off | at most 20 mA | 19.01 mA | tt only | extracted core |
-| Whole circuit with sequencer, rejection | at least 8 dB | 11.57 dB at tt, 11.23 dB worst | ff | extracted core |
+| Ring-down at the back-off code | at least 0 dB | 21.2 dB | ss | extracted core |
+| Supply current, test mode off | at most 20 mA | 18.88 mA | tt only | extracted core |
+| Whole circuit with sequencer, rejection | at least 8 dB | 11.67 dB at tt, 11.20 dB worst | ss_cold | extracted core |
 | Common-mode conductance at code 63 | at least 0 mS | 14.5 mS | ss_cold | extracted core |
 | Drawn core: peak offset, DRC, LVS (`signoff/qtank_core.toml`) | at most 10 MHz, 0, match | met, 0, match | every corner | extracted core |
-| Model gain at 1950 MHz against transistors | at most 1 dB | 0.023 dB | tt | model against extracted core |
+| Model gain at 1950 MHz against transistors | at most 1 dB | 0.017 dB | ss | model against extracted core |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL |
 | Sequencer flow: violations, setup and hold slack slow, fast | 0, 0 ns | 0; 9.26, 1.03; 13.84, 0.20 ns | ss 1.60 V 100 C, ff 1.95 V -40 C | routed |
-| Stretch: rejection at 2110 MHz | at least 12 dB | 10.24 dB, missed | ss_cold | extracted core |
-| Stretch: noise figure | at most 10 dB | 11.24 dB, missed (9.44 dB at tt) | ss | extracted core |
+| Stretch: rejection at 2110 MHz | at least 12 dB | 10.46 dB, missed | ff | extracted core |
+| Stretch: noise figure | at most 10 dB | 11.26 dB, missed (9.34 dB at tt) | ss | extracted core |
 
 The configuration's own rows hold margins that the specification does not
 name. The same run judges them, and they gate it as the binding rows do.
 
 | Own row | Limit | Result | Where | View |
 |---|---|---|---|---|
-| Code searched at one end of -40 to 85 C, run at the other: rejection | at least 8 dB | 10.24 dB | ss, searched hot | extracted core |
-| The same: gain | at least 3 dB | 11.54 dB | ff, searched cold | extracted core |
-| The same: loaded Q | 18 to 30 | 20.02 to 24.86 | ss, ff | extracted core |
+| Code searched at one end of -40 to 85 C, run at the other: rejection, gain | at least 8 dB, 3 dB | 10.15 dB, 11.07 dB | ss, ff | extracted core |
+| The same: loaded Q | 18 to 30 | 19.19 to 27.19 | ff, ss | extracted core |
+| Code searched at one end of 1.71 to 1.89 V, run at the other: rejection, gain | at least 8 dB, 3 dB | 10.04 dB, 12.62 dB | ff, ss | extracted core |
+| The same: loaded Q | 18 to 30 | 18.77 to 26.26 | ff, ss | extracted core |
+| Temperature step with IREF's coefficient at -1.5e-3/K and +3.3e-3/K: rejection, gain | at least 8 dB, 3 dB | 9.61 dB, 10.40 dB | tt, ff | extracted core |
+| The same: loaded Q | 18 to 30 | 19.11 to 27.44 | ff, ss | extracted core |
+| Temperature step with the top-metal coil and COILTC = 2: rejection, gain | at least 8 dB, 3 dB | 10.41 dB, 11.26 dB | ff | extracted core |
+| The same: loaded Q | 18 to 30 | 19.41 to 29.35 | ff | extracted core |
+| Supply current with IREF at 52.5 uA | at most 20 mA | 19.57 mA | tt only | extracted core |
+| DAC reference from 1.71 to 1.89 V | at most 1 % | 0.38 % | ss_cold | schematic |
+| DAC reference after a power-up ramp, against its operating point | at most 1 % | 0.38 % | ss_cold | schematic |
+| Devices refused by ngspice's model check | 0 | 0 | every corner | extracted core |
 | Cell's peak conductance over the tank loss | at least 1.15 | 1.31 | ss | extracted core |
-| The same at ff | at least 1.3 | 1.63 | ff | extracted core |
-| DAC reference after a power-up ramp, against its operating point | at most 1 % | 0.0065 % | ss_cold | schematic |
-| Onset of the cell with coil, DAC and bias, inside the window | 12 to 56 | 22 to 33 | ff, ss | extracted core |
+| The same at ff | at least 1.3 | 1.56 | ff | extracted core |
+| Onset of the cell with coil, DAC and bias, inside the window | 12 to 56 | 25 to 34 | ff, ss_cold | extracted core |
 | Net conductance steps that do not fall | 0 | 0 | every corner | extracted core |
 | The same, 8 mismatch samples | 0 | 0 | ss_cold | extracted core |
 | DAC DNL from its output current | at most 0.5 LSB | 0.025 LSB | ss_cold | extracted core |
@@ -93,164 +101,165 @@ The same run gave these working figures.
 
 | Figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| Onset code, small-signal | 28 | 33 | 33 | 22 |
-| Onset code, searched by the sequencer | 28 | 33 | 34 | 22 |
-| Back-off code | 14 | 17 | 17 | 11 |
+| Onset code, small-signal | 29 | 32 | 34 | 25 |
+| Onset code, searched by the sequencer | 29 | 33 | 34 | 25 |
+| Back-off code | 15 | 16 | 17 | 13 |
 | Tuning code | 12 | 4 | 4 | 22 |
-| Loaded Q over the three back-off codes | 22.3 to 24.7 | 22.6 to 24.6 | 20.0 to 21.6 | 21.3 to 24.3 |
-| Gain at 1950 MHz, worst back-off code (dB) | 14.38 | 13.26 | 14.48 | 16.04 |
-| Output 1 dB compression, worst back-off code (dBm) | -4.82 | -4.31 | -5.09 | -5.38 |
-| Noise figure (dB) | 9.44 | 11.24 | 7.50 | 6.81 |
-| Peak cell conductance over the tank loss (core bench) | 1.43 | 1.31 | 1.42 | 1.63 |
-| DAC reference (uA), DAC LSB (uA) | 22.8, 5.82 | 22.6, 5.79 | 14.7, 3.60 | 22.5, 5.68 |
-| Onset over mismatch samples (system bench) | 27 to 31 | | 32 to 39 | |
+| Loaded Q over the three back-off codes | 20.6 to 22.6 | 22.8 to 24.8 | 21.3 to 23.1 | 19.9 to 22.2 |
+| Gain at 1950 MHz, worst back-off code (dB) | 13.69 | 13.34 | 15.02 | 15.44 |
+| Output 1 dB compression, worst back-off code (dBm) | -4.69 | -4.34 | -5.12 | -5.17 |
+| Noise figure (dB) | 9.34 | 11.26 | 7.58 | 6.72 |
+| Peak cell conductance over the tank loss (core bench) | 1.41 | 1.31 | 1.41 | 1.56 |
+| DAC reference (uA), DAC LSB (uA) | 21.6, 5.49 | 22.8, 5.83 | 14.5, 3.56 | 19.7, 4.95 |
+| Onset over mismatch samples (system bench) | 27 to 31 | | 30 to 35 | |
 
 `signoff/pending` holds one item, the CPU budget of a system run (5 minutes
-planned, 4.06 to 5.21 CPU minutes in this CI run with up to eight runs at a
-time, 5.21 at ss, and 3.67 to 4.85 and 4.73 to 5.64 in two later ones); `make test` prints it. All three planted faults were caught
-in the same run: the sequencer that keeps its bit (sequencer bench), the gm
-stage's coupling MIMs at a hundredth (gain), and the DAC's bit-4 source drawn
-at the size of bit 5 (`core_monotonic`). The drawn core (`doc/core_layout.png`,
-55 894 um2) passes DRC in the kit's KLayout deck and in Magic, matches its
-schematic in LVS, and the layout fault (one bank unit left out of the array)
-fails LVS as it should.
+planned, 8.27 to 12.51 CPU minutes in this CI run); `make test` prints it. All
+three planted faults were caught in the same run: the sequencer that keeps its
+bit (sequencer bench), the gm stage's coupling MIMs at a hundredth (gain), and
+the DAC's bit-4 source drawn at the size of bit 5 (`core_monotonic`). The
+drawn core (`doc/core_layout.png`, 55 894 um2) passes DRC in the kit's KLayout
+deck and in Magic, matches its schematic in LVS, and the layout fault (one
+bank unit left out of the array) fails LVS as it should.
 
-The DAC's reference now follows the temperature law of the cell's onset
-current. qtank_bias takes a PTAT current from a self-biased loop with its
-start-up and subtracts a fixed share of the 50 uA bench reference, which
-steepens the law to that of the onset (about T to the power 1.2). The sink
-cascode gate of the cell sits at three quarters of VDD and the coil leads are
-drawn 20 um wide, which raise the cell's peak conductance at 85 C above 1.15
-times the tank loss with 10 % more coil loss, and the back-off is half the
-onset code (b = 16). The attempts are in the design failures note, sections 21
-and 22. The resistor of the PTAT loop and the reference's mismatch move every
-onset code with them: the onsets lie at codes 22 to 33 at the corners, and
-the mismatch samples of the search spread them over 27 to 31 at tt and 32 to
-39 at ss_cold. Output compression stays at least -6 dBm at every corner and
-crossing, but the aim of -5 dBm is missed at ff (-5.38 dBm) and ss_cold
-(-5.09 dBm), where the back-off at half the onset code costs up to 0.3 dB
-against the 17/32 of before.
+The DAC's reference is made wholly on chip. qtank_bias takes it from a
+cascoded PTAT loop whose devices run near weak inversion, less about 2 uA
+taken off through a poly resistor, so it uses nothing of the bench reference
+IREF, which feeds only the gm stage, buffer and detector. The loop resistor
+sets the DAC's scale and the loop its temperature law. The loop's branches are
+cascoded with their drains held at the diodes' levels, and the reference moves
+0.27 to 0.38 % from 1.71 to 1.89 V. Two static pins, COILTC1 and COILTC0,
+steepen the law for a coil whose loss rises with temperature: each step adds
+loop current into the reference and takes an equal VBE/R current off it at
+27 C typical, so the value at 27 C stays. The start-up pull-up is 0.42 by
+8 um, inside a valid model bin at every corner, and the `modelcheck` bench
+runs the whole resonator's operating point with ngspice's model check on. The
+attempts are in the design failures note, sections 24 to 31. `signoff run
+--release` was not run on this commit.
 
-`signoff run --release` on commit dcadef9 (outside CI, both configurations
-side by side in the CI run's clone, 17.1 minutes with `-j 6` for
-`signoff/ikat_qtank.toml` and 1.0 minute with `-j 2` for
-`signoff/qtank_core.toml`) ended SIGNOFF PASS on both. The one open item in
-`signoff/pending`, the CPU budget of a system run, is a budget of the project's
-own and not a row of the sign-off.
+The CI run of commit d7cfa41 took 37.3 minutes (2236 s) of wall time on
+8 cores from the start of `.ci/run` to its end, alone on the machine, over the
+30 minutes aimed at. It runs 15 system transients (the four corners, six
+mismatch samples at tt and five at ss_cold), which took 8.27 to 12.51 CPU
+minutes each on one thread (10.82 at tt). The new reference adds 34 devices to
+every transient: on this machine the same system transient at tt took 591 s
+with the new bias and 481 s with the old one, side by side, with the same
+287 400 time points (design failures note, section 31). The earlier CI runs of
+the old design measured 4.06 to 5.64 CPU minutes a system transient (4.40 and
+4.70 at tt) and 13.5 to 16.1 minutes of wall time, so this machine ran the old
+design's transient about 1.7 times slower than those runs did. `signoff/pending`
+keeps the system budget open with its attempts (design failures note,
+section 14).
 
-The CI run of commit dcadef9 took 14.8 minutes (888 s) of wall time on
-8 cores from the start of `.ci/run` to its end, alone on the machine, within
-the 30 minutes aimed at. It runs 15 system transients (the four corners, six
-mismatch samples at tt and five at ss_cold), which the sign-off starts in the
-order of its rows, and the drawn core's configuration runs beside the whole
-resonator's. One system transient at tt took 4.70 CPU minutes on one thread in
-that run, and the one at ss 5.21 against 5 minutes planned. The CI run of
-commit ee0d65c, which changes no circuit and only moves two measurements of
-the start-up and drift benches into the measurement package, ended SIGNOFF
-PASS on both configurations in 13.5 minutes (809 s) with the same figures
-(the start-up row differs in its sixth digit), and its system transients took
-3.67 to 4.85 CPU minutes (4.40 at tt). The CI run of commit 1dd7835, a clean
-clone with the shared documents beside it, ended SIGNOFF PASS on both
-configurations in 16.1 minutes (963 s) with the same row figures, and its
-system transients took 4.73 to 5.64 CPU minutes (5.47 at ss). The budget is
-therefore met in one run of three, and `signoff/pending` keeps it open with
-its three attempts (design failures note, section 14).
+A code searched at one condition and run at another is judged by four drift
+benches, each at its corners' process: `drift` (-40 against 85 C),
+`supplydrift` (1.71 against 1.89 V at the corner's temperature), `irefdrift`
+(-40 against 85 C with IREF's temperature coefficient at -1.5e-3/K and at
++3.3e-3/K) and `coildrift` (-40 against 85 C with the top-metal coil and
+COILTC = 2). The CI run gives the following, worst over the three back-off
+codes.
 
-A code searched at one end of the temperature range and run at the other is
-judged by the drift bench at tt, ss and ff, each with its process and supply.
-Before the reference was changed (commit f1f6180) the onset code moved from 22
-to 36 at tt, 23 to 36 at ss and 22 to 37 at ff between -40 and 85 C, and the
-codes searched at one end gave a loaded Q of 12.1 to 15.3 and at most 7.90 dB
-of rejection at the other. The CI run gives the following.
+| Figure | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| Onset code at -40 C and 85 C | 30, 30 | 34, 32 | | 25, 27 |
+| Searched at -40 C, run at 85 C: loaded Q | 22.7 to 25.0 | 24.8 to 27.2 | | 19.2 to 21.2 |
+| Searched at 85 C, run at -40 C: loaded Q | 21.1 to 23.1 | 19.8 to 21.3 | | 22.7 to 25.5 |
+| Onset code at 1.71 V and 1.89 V | 30, 29 | 32, 31 | 34, 32 | 26, 25 |
+| Searched at 1.71 V, run at 1.89 V: loaded Q | 23.2 to 25.7 | 24.0 to 26.3 | 22.5 to 24.4 | 22.2 to 24.9 |
+| Searched at 1.89 V, run at 1.71 V: loaded Q | 20.1 to 21.9 | 21.0 to 22.8 | 19.8 to 21.3 | 18.8 to 20.8 |
+| IREF -1.5e-3/K, onset at -40 C and 85 C | 30, 29 | 33, 32 | | 25, 27 |
+| IREF +3.3e-3/K, onset at -40 C and 85 C | 30, 30 | 34, 32 | | 25, 27 |
+| IREF either coefficient: loaded Q, least rejection (dB) | 20.1 to 25.1, 9.61 | 19.7 to 27.4, 10.08 | | 19.1 to 25.9, 10.32 |
+| Top-metal coil, COILTC = 2: onset at -40 C and 85 C | 35, 34 | 41, 38 | | 28, 31 |
+| The same: loaded Q both ways, least rejection (dB) | 21.8 to 25.1, 11.28 | 22.6 to 27.0, 11.17 | | 19.4 to 29.3, 10.41 |
 
-| Figure | tt (1.80 V) | ss (1.71 V) | ff (1.89 V) |
-|---|---|---|---|
-| Onset code at -40 C and 85 C, before the change | 22, 36 | 23, 36 | 22, 37 |
-| Onset code at -40 C and 85 C, now | 28, 28 | 33, 33 | 22, 23 |
-| Searched at -40 C, run at 85 C: loaded Q | 22.2 to 24.5 | 22.6 to 24.6 | 20.3 to 22.8 |
-| Searched at -40 C, run at 85 C: gain, rejection (dB) | 13.11, 11.48 | 13.26, 11.41 | 11.54, 10.82 |
-| Searched at 85 C, run at -40 C: loaded Q | 21.0 to 23.1 | 20.0 to 21.6 | 21.8 to 24.9 |
-| Searched at 85 C, run at -40 C: gain, rejection (dB) | 15.37, 10.88 | 14.48, 10.24 | 16.14, 10.64 |
+Before the reference was made on chip (commit d5d7469) the review measured a
+loaded Q of 17.4 to 34.8 at ff with IREF's coefficient at +3.3e-3/K and 18.5
+with codes found at 1.89 V run at 1.71 V. With the top-metal coil the select
+holds a code from one end of the range to the other, and a code latched at
+27 C for 40 K either way (datasheet section 5). The select that suits the coil
+depends a little on the passive corner, and ff keeps 0.65 of loaded Q below
+30 (design failures note, section 28).
 
 The whole circuit with its sequencer was run the same way (`make sequence`,
-commit 9b90c3f, ss at 1.71 V):
+commit d7cfa41, ss at 1.71 V):
 
 | Searched at | Latched code | Operated at | Net conductance at f0 | Loaded Q | Gain, rejection |
 |---|---|---|---|---|---|
-| 85 C (onset 33, searched 33) | 17 | -40 C (onset 33) | +1.26 mS | 21.6 | 15.14 dB, 10.82 dB |
-| -40 C (onset 33, searched 34) | 17 | 85 C (onset 33) | +1.11 mS | 24.6 | 14.00 dB, 12.07 dB |
+| 85 C (onset 32, searched 33) | 17 | -40 C (onset 34) | +1.28 mS | 21.3 | 15.02 dB, 10.72 dB |
+| -40 C (onset 34, searched 34) | 17 | 85 C (onset 32) | +1.10 mS | 24.8 | 14.09 dB, 12.16 dB |
 
-Before the change the same sequence gave a loaded Q of 54.7 one way and 14.2 the
-other, with 18.9 and 7.9 dB of rejection (commit 9335bf5). A latched code now holds over the whole
-temperature range with the specification's coil, and the search still runs at
-every power-up. A coil whose loss follows the top metal's temperature
-coefficient moves the onset again, and a latched code then holds for a step of
-15 K about 27 C (datasheet section 5).
+Before the reference followed the onset law (commit 9335bf5) the same sequence
+gave a loaded Q of 54.7 one way and 14.2 the other, with 18.9 and 7.9 dB of
+rejection.
 
 Three crossing corners, and the hot ones again with the coil's series loss
 10 % higher (coil_loss = 1.10, coil Q 7.27), were run outside CI with
 `make crossings` (`signoff sim` of `benches/crossings.toml`) at commit
-dcadef9.
+cbf1e16, which has the circuits of the CI run.
 
 | Figure | ff, 1.71 V, 85 C, low passives | ff, 1.89 V, -40 C, high passives | ss, 1.71 V, 85 C, low passives |
 |---|---|---|---|
-| Small-signal onset (core bench) | 25 | 36 | 23 |
-| Onset over 8 mismatch samples (supply bench) | 24 to 28 | 33 to 42 | 21 to 25 |
-| Peak cell conductance over the tank loss | 1.31 | 1.38 | 1.28 |
+| Small-signal onset (core bench) | 28 | 32 | 27 |
+| Onset over 8 mismatch samples (supply bench) | 26 to 29 | 29 to 34 | 25 to 29 |
+| Peak cell conductance over the tank loss | 1.30 | 1.44 | 1.27 |
 | Tuning code | 21 | 4 | 22 |
-| Gain, rejection (dB), worst back-off code | 11.46, 10.87 | 15.94, 10.27 | 13.14, 11.71 |
-| Loaded Q over the three back-off codes | 21.0 to 23.6 | 20.6 to 22.2 | 23.0 to 26.3 |
-| Peak offset (MHz) | 0.93 | 6.40 | 3.45 |
-| Output 1 dB compression (dBm) | -4.60 | -4.98 | -4.40 |
-| Noise figure (dB) | 11.98 | 6.49 | 11.73 |
+| Gain, rejection (dB), worst back-off code | 12.11, 11.43 | 15.70, 10.06 | 12.84, 11.45 |
+| Loaded Q over the three back-off codes | 22.6 to 25.2 | 20.0 to 21.7 | 22.3 to 24.7 |
+| Peak offset (MHz) | 0.92 | 6.29 | 3.78 |
+| Output 1 dB compression (dBm) | -4.59 | -4.90 | -4.34 |
+| Noise figure (dB) | 12.06 | 6.47 | 11.67 |
 | Supply rejection, worst of 8 samples (dB) | 87.6 | 85.1 | 83.9 |
-| Common-mode conductance at code 63 (mS) | 30.4 | 17.5 | 25.3 |
-| Supply current (mA) | 19.99 | 18.00 | 19.97 |
-| DAC reference from power-up (uA) | 33.2 | 12.8 | 38.1 |
-| System: searched onset, rejection, ring-down | 26, 12.00 dB, 22.4 dB | 36, 10.84 dB, 25.7 dB | 23, 12.82 dB, 20.0 dB |
+| Common-mode conductance at code 63 (mS) | 29.6 | 17.5 | 23.9 |
+| Supply current, and with IREF at 52.5 uA (mA) | 20.37, 21.04 | 18.05, 18.77 | 19.90, 20.53 |
+| DAC reference from power-up (uA) | 30.1 | 14.1 | 31.7 |
+| System: searched onset, rejection, ring-down | 28, 11.71 dB, 23.2 dB | 33, 11.24 dB, 24.4 dB | 28, 12.36 dB, 21.2 dB |
 
 | Figure, coil loss 10 % higher | ss, 1.71 V, 85 C | ss, 1.71 V, 85 C, low passives | ff, 1.71 V, 85 C, low passives |
 |---|---|---|---|
-| Small-signal onset (core bench) | 39 | 27 | 30 |
-| Peak cell conductance over the tank loss | 1.20 | 1.18 | 1.21 |
-| System: searched onset, latched code | 40, 20 | 28, 14 | 31, 16 |
-| Gain, rejection (dB), worst back-off code | 12.91, 11.07 | 12.79, 11.32 | 11.89, 11.14 |
-| Loaded Q over the three back-off codes | 21.6 to 23.3 | 22.0 to 24.6 | 22.1 to 24.4 |
-| Peak offset (MHz) | 0.37 | 2.35 | 2.45 |
-| System: rejection, ring-down | 11.94 dB, 22.6 dB | 12.34 dB, 21.4 dB | 12.25 dB, 21.7 dB |
+| Small-signal onset (core bench) | 39 | 33 | 34 |
+| Peak cell conductance over the tank loss | 1.20 | 1.17 | 1.20 |
+| System: searched onset, latched code | 39, 20 | 34, 17 | 34, 17 |
+| Gain, rejection (dB), worst back-off code | 12.99, 11.14 | 12.98, 11.49 | 12.19, 11.40 |
+| Loaded Q over the three back-off codes | 21.9 to 23.5 | 22.5 to 24.7 | 22.9 to 25.1 |
+| Peak offset (MHz) | 0.43 | 2.11 | 2.78 |
+| System: rejection, ring-down | 12.02 dB, 22.4 dB | 12.36 dB, 21.3 dB | 11.77 dB, 23.0 dB |
 
-Every onset at the corners and crossings lies between codes 22 and 39, and
-with mismatch between 21 and 42, so onset-1 and onset+1 stay at least four
+Every onset at the corners and crossings lies between codes 25 and 39, and
+with mismatch between 25 and 35, so onset-1 and onset+1 stay at least four
 codes inside the sequencer's window of codes 12 to 56, with the lossier coil
-too. Every search at the lossy crossings is within 1 LSB. Every row judged at
-the crossings is met there, except core_peak_ratio, which is judged at ff
-alone and reads 1.28 at ss with low passives (at least 1.15 there by the row
-core_peak_margin). The supply current row is judged at tt; at 85 C with low
-passives the larger DAC reference brings the current to 19.99 mA. The tuning
-codes stay between 4 and 22 of 31. Every onset stays inside the window down to
-a coil Q of 6.45 at 85 C (`make coilmargin`, datasheet section 5).
+too. Every search at the crossings is within 1 LSB. Every row judged at the
+crossings is met there, except two that the sign-off judges at one corner
+only: core_peak_ratio, judged at ff, reads 1.27 at ss with low passives and
+1.30 at ff with low passives (at least 1.15 by the row core_peak_margin), and
+the supply current, judged at tt, reaches 20.37 mA at ff, 1.71 V and 85 C
+with low passives, where the cell runs at its largest current (21.04 mA with
+IREF at 52.5 uA). The tuning codes stay between 4 and 22 of 31. Every onset
+stays inside the window down to a coil Q of 6.45 at 85 C (`make coilmargin`,
+datasheet section 5).
 
 The Verilog-A model (`model/qtank.va`, datasheet section 7) takes its
 parameters from block simulations at each corner in the `model` bench, gm
-stage, cell and buffer each with a third-order term. In the CI run it agrees
-with the transistors at 1950 MHz within 0.023 dB at tt, 0.012 dB at ss,
-0.007 dB at ss_cold and 0.021 dB at ff, and its output 1 dB compression point
-reads 0.59, 0.50, 0.33 and 0.34 dB above the transistors' at the nominal
-back-off code (-4.07 against -4.66, -3.81 against -4.31, -4.76 against -5.09
-and -4.72 against -5.06 dBm). `make model` carried it over all 32 tuning codes
-and 64 DAC codes at every corner and compared up to six code pairs a corner
-that no bench visits with transistor AC runs (`benches/model_sweep.py`, commit
-dcadef9, run with `make plots`).
+stage, cell and buffer each with a third-order term. Its card has no
+temperature law and no COILTC select. In the CI run it agrees with the
+transistors at 1950 MHz within 0.006 dB at tt, 0.017 dB at ss, 0.008 dB at
+ss_cold and 0.001 dB at ff, and its output 1 dB compression point reads 0.59,
+0.46, 0.34 and 0.45 dB above the transistors' at the nominal back-off code
+(-4.10 against -4.69, -3.84 against -4.30, -4.74 against -5.08 and -4.72
+against -5.17 dBm). `make model` carried it over all 32 tuning codes and
+64 DAC codes at every corner and compared up to six code pairs a corner that
+no bench visits with transistor AC runs (`benches/model_sweep.py`, commit
+d7cfa41, run with `make plots`).
 
 | Figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
 | Code pairs compared | 6 | 6 | 6 | 5 |
-| Largest peak frequency error (MHz) | 6.9 | 5.5 | 5.3 | 5.1 |
-| Largest peak gain error (dB) | 0.30 | 0.22 | 0.16 | 0.57 |
-| Largest loaded Q error | 5.1 % | 2.2 % | 2.1 % | 4.5 % |
-| Onset at the chosen tuning code, model and transistors | 28, 28 | 33, 33 | 33, 33 | 22, 22 |
-| Model onset over the 32 tuning codes | 20 to 45 | 28 to none | 30 to none | 14 to 25 |
-| Model f0 over the tuning codes at the back-off code (MHz) | 1773 to 2087 | 1686 to 2000 | 1687 to 2004 | 1874 to 2189 |
+| Largest peak frequency error (MHz) | 6.8 | 5.3 | 5.4 | 4.8 |
+| Largest peak gain error (dB) | 0.30 | 0.23 | 0.16 | 0.67 |
+| Largest loaded Q error | 5.1 % | 2.1 % | 2.1 % | 5.5 % |
+| Onset at the chosen tuning code, model and transistors | 29, 29 | 32, 32 | 34, 34 | 25, 25 |
+| Model onset over the 32 tuning codes | 21 to 48 | 28 to none | 30 to none | 16 to 29 |
+| Model f0 over the tuning codes at the back-off code (MHz) | 1773 to 2087 | 1685 to 2000 | 1687 to 2004 | 1874 to 2189 |
 
 The largest errors lie at tuning codes far from the chosen one, where the
 bank's capacitance and loss depart from one weight a bit. "None" means that no
@@ -260,7 +269,7 @@ sequencer would set ERROR there. At ff one of the six pairs falls on the chosen
 tuning code and is left out.
 
 The curves below come from `make plots` (`doc/plots.py`, generated files) at
-commit dcadef9, which runs the response, core and compression benches at every
+commit d7cfa41, which runs the response, core and compression benches at every
 corner on the extracted core and the model sweep. The layout picture comes from
 `make layout` (`layout/plot_core.py`).
 
@@ -293,7 +302,9 @@ draws the core with Magic, checks DRC and LVS, extracts it and renders
 `doc/core_layout.png`. `make blocks` runs the block testbenches of the detector
 and comparator. `make model` fits the Verilog-A model at every corner and
 carries it over every tuning and DAC code, with spot checks against the
-transistors. The datasheet is `doc/datasheet.rst`.
+transistors. `make crossings` runs the crossing corners and `make coilmargin`
+the coil margins and each COILTC select with its coil, both outside CI. The
+datasheet is `doc/datasheet.rst`.
 
 ## 3. Ports
 
@@ -304,9 +315,10 @@ The top level `ikat_qtank` (`spice/ikat_qtank.spice`) has the ports below.
 | VDD, VSS | supply | 1.71 to 1.89 V, shared with digital logic |
 | INP, INN | input | signal from a 100 ohm differential source, AC-coupled inside |
 | OUTP, OUTN | output | into 100 ohm differential |
-| IREF | input | 50 uA bench reference current into the bias mirror |
+| IREF | input | 50 uA ±5 % bench reference current into the bias mirror of the gm stage, buffer and detector, temperature coefficient -1.5e-3 to +3.3e-3/K; the DAC reference does not use it |
 | TUNE4 to TUNE0 | input | switched-MIM bank code, about 27 fF differential a step extracted |
 | QCODE5 to QCODE0 | input | Q-enhancement DAC code, about 145 uA of cell current per side a step at tt, rising with temperature as the onset current does |
+| COILTC1, COILTC0 | input, static | temperature slope of the DAC reference for the coil: 0 for a coil of flat Q (the specification's), 2 for one whose loss follows the kit's top metal |
 | TEST | input | test mode; the detector and comparator draw no current while it is low |
 | KICK | input | a rising edge rings the tank with a single pulse of about 0.25 ns |
 | HOLD_RST | input | resets the detector's hold capacitors |
@@ -322,8 +334,10 @@ kicks the tank, waits 24 cycles and clocks the comparator. The onset is one
 above the highest quiet code, and the latched code is
 onset - floor(onset * 16 / 32). ERROR latches code 0 for a trip at code 0, no
 trip, an onset outside codes 12 to 56 or a zero back-off step. The DAC's
-reference follows the onset current over temperature, so a latched code holds
-from -40 to 85 C with the specification's coil. The search still runs at every
+reference follows the onset current over temperature and holds against the
+supply, so a latched code holds from -40 to 85 C and from 1.71 to 1.89 V with
+the specification's coil, and from one end of the temperature range to the
+other with a top-metal coil and COILTC = 2. The search still runs at every
 power-up.
 
 ## 5. Views
