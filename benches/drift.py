@@ -14,10 +14,6 @@ from qtank import bench, measure
 COLD = -40.0
 HOT  = 85.0
 
-# supply range of the specification
-LOW_VDD  = 1.71
-HIGH_VDD = 1.89
-
 # the kit's top-metal coefficient and the select that suits it
 METAL_TC     = 3.5e-3
 METAL_COILTC = 2
@@ -74,7 +70,7 @@ def temperature_ends(corner, coil_tc=None, coiltc=0, iref_tc=0.0):
 
 def supply_ends(corner, coiltc=0):
     return [End(label, at_supply(corner, vdd), {"coiltc": coiltc})
-            for label, vdd in (("low", LOW_VDD), ("high", HIGH_VDD))]
+            for label, vdd in zip(("low", "high"), bench.SUPPLY_RANGE)]
 
 
 def operate(tank, codes):

@@ -17,14 +17,12 @@ STEP    = 0.5e-9
 SETTLED = 0.02                # share of the final current
 
 
-LOW_VDD  = 1.71
-HIGH_VDD = 1.89
-
-
-def deck(corner, title, supply, reference, extra="", coiltc=0):
+def deck(corner, title, supply, reference, extra="", coiltc=0, vdd=None):
     """The bias with the DAC at code 0 as its load, and the DAC's reference
-    current through VIDAC."""
-    select = "".join(f"VC{bit}   c{bit} 0 dc {level * corner.vdd}\n"
+    current through VIDAC. The select pins sit at vdd, the corner's unless
+    given."""
+    high = corner.vdd if vdd is None else vdd
+    select = "".join(f"VC{bit}   c{bit} 0 dc {level * high}\n"
                      for bit, level in zip((1, 0), bench.bits(coiltc, bench.COILTC_BITS)))
     return f"""* ikat_qtank start-up bench, {title}
 .include {corner.header}
@@ -58,15 +56,16 @@ def run(corner):
     # change over the supply range, for the flat coil and the top-metal select
     for coiltc, suffix in ((0, ""), (2, "_coiltc2")):
         current = {}
-        for vdd in (LOW_VDD, HIGH_VDD):
+        for vdd in bench.SUPPLY_RANGE:
             session.load(deck(corner, f"operating point at {vdd} V", f"VSUP  vdd 0 dc {vdd}",
-                              f"IREF  vdd iref dc {bench.IREF_A}", coiltc=coiltc))
+                              f"IREF  vdd iref dc {bench.IREF_A}", coiltc=coiltc, vdd=vdd))
             session.run("op")
             current[vdd] = float(session.vector("vidac#branch")[0].real)
+        low, high = (current[vdd] for vdd in bench.SUPPLY_RANGE)
         if coiltc == 0:
-            bench.figure("idac_low_ua", current[LOW_VDD] * 1e6)
-            bench.figure("idac_high_ua", current[HIGH_VDD] * 1e6)
-        bench.figure(f"idac_supply{suffix}_pct", abs(current[HIGH_VDD] / current[LOW_VDD] - 1) * 100)
+            bench.figure("idac_low_ua", low * 1e6)
+            bench.figure("idac_high_ua", high * 1e6)
+        bench.figure(f"idac_supply{suffix}_pct", abs(high / low - 1) * 100)
 
     # power-up transients
     errors = []
@@ -78,7 +77,7 @@ def run(corner):
                           f"BREF  vdd iref i = {bench.IREF_A}*{rise}"))
         stop = ramp + SETTLE
         # Gear, because the trapezoidal rule rings at the DAC's IDAC node and
-        # reads three times the true ripple there
+        # reads several times the true ripple there
         session.run("option method=gear")
         session.run(f"tran {STEP} {stop} 0 {STEP} uic")
         time = session.vector("time").real

@@ -16,22 +16,23 @@ from .ngspice import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parents[2]
 
-F_PASS        = 1950e6
-F_STOP        = 2110e6
-RIPPLE_V      = 0.020
-RIPPLE_HZ     = 100e6
-IREF_A        = 50e-6
-IREF_TOLERANCE = 0.05        # of IREF, stated in the pin table
-SOURCE_OHM    = 100.0
-LOAD_OHM      = 100.0
-QCODE_BITS    = 6
-TUNE_BITS     = 5
-COILTC_BITS   = 2
-MID_QCODE     = 16
-DRIVER_OHM    = 200           # output resistance of the logic that drives the pins
-SWEEP         = (1.50e9, 2.60e9, 221)
-DEFAULT_RELTOL = 1e-3        # ngspice's own, which no deck changes
+F_PASS         = 1950e6
+F_STOP         = 2110e6
+RIPPLE_V       = 0.020
+RIPPLE_HZ      = 100e6
+IREF_A         = 50e-6
+IREF_TOLERANCE = 0.05           # of IREF, stated in the pin table
+SOURCE_OHM     = 100.0
+LOAD_OHM       = 100.0
+QCODE_BITS     = 6
+TUNE_BITS      = 5
+COILTC_BITS    = 2
+MID_QCODE      = 16
+DRIVER_OHM     = 200            # output resistance of the logic that drives the pins
+SWEEP          = (1.50e9, 2.60e9, 221)
+DEFAULT_RELTOL = 1e-3           # ngspice's own, which no deck changes
 DAC_RELTOL     = 1e-6
+SUPPLY_RANGE   = (1.71, 1.89)   # V, the specification's
 
 # compression sweep
 FIRST_AMPLITUDE = 0.008       # V peak differential at the source
