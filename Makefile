@@ -98,9 +98,9 @@ model: netlists $(OSDI) $(CORE_PEX)
 	$(SIGNOFF) sim benches/model.toml modelsweep --samples 0 -j 4 --out build/model
 
 # ---------------------------------------------------------------- layout
-$(CORE_GDS): layout/qtank_core.tcl
+$(CORE_GDS): layout/qtank_core.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/qtank_core.tcl
-	@test -s $@ || { echo "Magic wrote no $@" >&2; exit 1; }
+	@test -s $@ -a -s build/lef/qtank_core.lef || { echo "Magic wrote no $@ or LEF" >&2; exit 1; }
 
 # Every bench of the core simulates signoff's extraction with its fingers
 # merged into one device each, which leaves the core bench's figures unchanged

@@ -1,0 +1,187 @@
+# ============================================================================
+#  draw.tcl              drawing procedures of the layout scripts
+# ============================================================================
+
+# ---------------------------------------------------------------- drawing
+proc q {v} { format %.3f [expr {round($v * 200) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [q [expr {min($x1,$x2)}]]um [q [expr {min($y1,$y2)}]]um \
+        [q [expr {max($x1,$x2)}]]um [q [expr {max($y1,$y2)}]]um
+    paint $layer
+}
+
+proc hbus {layer x1 x2 y {h 0.4}} { rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}] }
+
+# Cuts from one metal up to another, each metal grown for its enclosure
+proc via {from to x1 y1 x2 y2 {grow 1}} {
+    set layers {li m1 m2 m3 m4 m5}
+    set cuts   {mcon via1 via2 via3 via4}
+    set e      [lmap g {0.0 0.06 0.06 0.07 0.07 0.13} {expr {$g * $grow}}]
+    for {set i [lsearch $layers $from]} {$i < [lsearch $layers $to]} {incr i} {
+        foreach j [list $i [expr {$i + 1}]] {
+            set g [lindex $e $j]
+            rect [lindex $layers $j] [expr {$x1-$g}] [expr {$y1-$g}] [expr {$x2+$g}] [expr {$y2+$g}]
+        }
+        rect [lindex $cuts $i] $x1 $y1 $x2 $y2
+    }
+}
+
+# Vertical run from a device exit to a bus, with the cuts onto the bus
+proc drop {layer x y ybus bus} {
+    set h [expr {$layer eq "m1" ? 0.15 : 0.25}]
+    rect $layer [expr {$x - $h}] $y [expr {$x + $h}] [expr {$ybus + ($ybus > $y ? 0.3 : -0.3)}]
+    if {$bus ne $layer} {
+        via {*}[lsort [list $layer $bus]] [expr {$x - 0.16}] [expr {$ybus - 0.3}] [expr {$x + 0.16}] [expr {$ybus + 0.3}]
+    }
+}
+
+# Supply rails, drawn out to the edge verticals at the end
+set rails {}
+proc rail {net layer y {h 0.4}} { global rails; lappend rails [list $net $layer $y $h] }
+
+proc pin {name layer x1 y1 x2 y2} {
+    global ports
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    set index [lsearch $ports $name]
+    if {$index >= 0} { port make [expr {$index + 1}] }
+}
+
+# ---------------------------------------------------------------- devices
+array set made {}
+proc cell {dev args} {
+    global made
+    set key "$dev $args"
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__$dev {*}$args]
+    }
+    return $made($key)
+}
+
+proc place {inst cell x y {flip 0}} {
+    box 0 0 0 0
+    getcell $cell {*}[expr {$flip ? "h" : ""}] child 0 0 parent [q $x]um [q $y]um
+    identify $inst
+}
+
+# Bounding box, in um, of one layer inside a generated cell
+proc probe {cell layer x1 y1 x2 y2} {
+    global top
+    load $cell
+    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    select area $layer
+    set bb [select bbox]
+    select clear
+    load $top
+    lmap v $bb {expr {$v * 0.005}}
+}
+
+# Guard ring centre lines
+proc ring {cell} { lmap v [cellname list property $cell FIXED_BBOX] {expr {$v * 0.005}} }
+
+proc span {args} { lassign [ring [cell {*}$args]] rl - rr -; expr {$rr - $rl} }
+
+# Device-local coordinates, mirrored for a flipped device
+proc lrect {layer x1 y1 x2 y2} {
+    global ox oy os
+    rect $layer [expr {$ox+$os*$x1}] [expr {$oy+$y1}] [expr {$ox+$os*$x2}] [expr {$oy+$y2}]
+}
+proc lvia {from to x1 y1 x2 y2 {grow 1}} {
+    global ox oy os
+    via $from $to [expr {$ox + min($os*$x1, $os*$x2)}] [expr {$oy+$y1}] \
+                  [expr {$ox + max($os*$x1, $os*$x2)}] [expr {$oy+$y2}] $grow
+}
+
+# MOS wired to three exits: the gate column left of the ring (gx), the
+# drain strap leaving left in the upper half (dx) and the source strap
+# leaving right in the lower half (sx); flip mirrors them.  ring S ties the
+# guard ring to the source, bottom or top puts ring metal there for a rail.
+# Style one (one finger): source to the ring in li, drain out right in m1.
+proc mos {inst dev x y w l nf {flip 0} {ring S} {style strap}} {
+    global ox oy os
+    upvar 1 t t
+    set opts [list w $w l $l nf $nf]
+    if {$ring in {bottom top}} { lappend opts viag[string index $ring 0] 100 }
+    set c [cell $dev {*}$opts]
+    lassign [ring $c] rl rb rr rt
+    lassign [probe $c [string index $dev 0]diffc -200 -200 200 200] x0 - xn -
+    set pitch [expr {($xn - $x0 - 0.17) / $nf}]
+    set x0    [expr {$x0 + 0.085}]
+    lassign [probe $c m1 -200 [expr {$w/2.0 + 0.05}] 200 [expr {$rt - 0.2}]] - ty1 tx2 ty2
+    lassign [probe $c m1 -200 [expr {$rb + 0.2}] 200 [expr {-$w/2.0 - 0.05}]] - by1 bx2 by2
+    place $inst $c $x $y $flip
+    set ox $x; set oy $y; set os [expr {$flip ? -1 : 1}]
+
+    set cl [expr {$rl - 0.65}]
+    lrect m1 $cl $ty1 $tx2 $ty2
+    lrect m1 $cl $by1 $bx2 $by2
+    lrect m1 $cl $by1 [expr {$cl + 0.3}] $ty2
+    array set t [list gx [expr {$x + $os*($cl + 0.15)}] gy1 [expr {$y + $by1}] gy2 [expr {$y + $ty2}] \
+        rl [expr {$x + min($os*$rl, $os*$rr)}] rr [expr {$x + max($os*$rl, $os*$rr)}] \
+        rb [expr {$y + $rb}] rt [expr {$y + $rt}]]
+
+    if {$style eq "one"} {
+        lrect li $rl -0.085 $x0 0.085
+        lrect m1 [expr {$x0 + $pitch - 0.115}] -0.115 [expr {$rr + 1.0}] 0.115
+        set t(dx) [expr {$x + $os*($rr + 1.0)}]
+        return
+    }
+    set lo 0.2
+    set hi [expr {$w/2.0 - 0.06}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs   [expr {$x0 + $i*$pitch}]
+        set side [expr {$i % 2 ? 1 : -1}]
+        lrect m1 [expr {$xs - 0.13}] [expr {$side*($lo - 0.06)}] [expr {$xs + 0.13}] [expr {$side*($hi + 0.06)}]
+        lvia m1 m2 [expr {$xs - 0.13}] [expr {$side*$lo}] [expr {$xs + 0.13}] [expr {$side*$hi}] 0
+        if {$i % 2} { set dlast $xs }
+    }
+    lrect m2 [expr {$rl - 1.3}] $lo [expr {$dlast + 0.19}] $hi
+    lrect m2 [expr {$x0 - 0.19}] -$hi [expr {$rr + 1.3}] -$lo
+    if {$ring eq "S"} {
+        lvia li m1 [expr {$rr - 0.085}] -$hi [expr {$rr + 0.085}] -$lo
+        lvia m1 m2 [expr {$rr - 0.13}] -$hi [expr {$rr + 0.13}] -$lo 0
+    }
+    array set t [list dx [expr {$x + $os*($rl - 1.05)}] dy1 [expr {$y + $lo}] dy2 [expr {$y + $hi}] \
+                      sx [expr {$x + $os*($rr + 1.05)}] sy1 [expr {$y - $hi}] sy2 [expr {$y - $lo}]]
+}
+
+# MIM centred on its capm: the capm box (c) and the x span of the kit's
+# strip that brings the bottom plate up to m4 (v)
+proc mim {inst side x y {flip 0}} {
+    upvar 1 t t
+    set c [cell cap_mim_m3_1 w $side l $side]
+    lassign [probe $c mimcap -100 -100 100 100] cx1 - cx2 -
+    lassign [probe $c via3 -100 -100 100 100] vx1 - vx2 -
+    set s  [expr {$flip ? -1 : 1}]
+    set cx [expr {($cx1 + $cx2) / 2.0}]
+    place $inst $c [expr {$x - $s*$cx}] $y $flip
+    set v [lsort -real [list [expr {$x + $s*($vx1 - $cx - 0.08)}] [expr {$x + $s*($vx2 - $cx + 0.08)}]]]
+    array set t [list cx1 [expr {$x - $side/2.0}] cx2 [expr {$x + $side/2.0}] \
+        cy1 [expr {$y - $side/2.0}] cy2 [expr {$y + $side/2.0}] vx1 [lindex $v 0] vx2 [lindex $v 1]]
+}
+
+# Poly resistor with its ring on the VSS rail at ybottom: top (t) and
+# bottom (b) contact pads
+proc res {inst len x ybottom} {
+    upvar 1 t t
+    set c [cell res_high_po_0p35 l $len viagb 100]
+    lassign [ring $c] - rb - rt
+    set y [expr {$ybottom - $rb}]
+    lassign [probe $c m1 -10 0 10 [expr {$rt - 0.2}]] tx1 ty1 tx2 ty2
+    lassign [probe $c m1 -10 [expr {$rb + 0.2}] 10 0] bx1 by1 bx2 by2
+    place $inst $c $x $y
+    array set t [list rb $ybottom bx1 [expr {$x + $bx1}] bx2 [expr {$x + $bx2}] \
+        by2 [expr {$y + $by2}] by1 [expr {$y + $by1}] ty2 [expr {$y + $ty2}]]
+}
+
+# ---------------------------------------------------------------- output
+# GDS for the checks, and a LEF for the integrator with every metal but the
+# pins hidden under obstructions
+proc finish {} {
+    global top
+    file mkdir build/layout build/lef
+    gds write build/layout/$top.gds
+    lef write build/lef/$top.lef -hide
+    quit -noprompt
+}
