@@ -45,9 +45,17 @@ $(OSDI): model/qtank.va
 	openvaf model/qtank.va -o $@
 
 # ---------------------------------------------------------------- benches
+# The whole resonator at tt without mismatch samples, each bench's log in
+# build/typ, and the rows it judged at the end
+TYP := build/typ
+
 typ: netlists cosim $(CORE_PEX)
-	$(SIGNOFF) sim $(CONFIG) response --corner tt
-	$(SIGNOFF) sim $(CONFIG) system --corner tt
+	@mkdir -p $(TYP)
+	@status=0; for bench in response system; do \
+	    echo "signoff sim $(CONFIG) $$bench --corner tt --samples 0, log in $(TYP)/$$bench.log"; \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 --out $(TYP)/$$bench > $(TYP)/$$bench.log 2>&1 || status=1; \
+	done; \
+	for bench in response system; do echo; cat $(TYP)/$$bench/spec/table.md || status=1; done; exit $$status
 
 # A missed row makes signoff sim exit 1, so the loops run every bench first.
 corners: netlists cosim $(OSDI) $(CORE_PEX)
