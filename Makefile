@@ -124,7 +124,7 @@ $(CORE_PEX): $(CORE_GDS) build/xschem/qtank_core.spice layout/merge_fingers.py l
 # signoff checks the core, KLayout renders the datasheet picture
 layout: $(CORE_PEX)
 	$(SIGNOFF) run signoff/qtank_core.toml --only drc,lvs
-	$(PYTHON_EXE) layout/plot_core.py $(CORE_GDS) doc/core_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py doc/core_layout.png $(CORE_GDS)
 
 # The datasheet plots are generated files, committed with this rule. Every
 # signoff sim empties its --out folder first, so the response run goes first
