@@ -11,6 +11,8 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_GDS  := build/layout/qtank_core.gds
 CORE_PEX  := build/layout/qtank_core.merged.spice
+GM_GDS    := build/layout/qtank_gm.gds
+GM_PEX    := build/layout/qtank_gm.merged.spice
 
 CELLS     := qtank_gm qtank_core qtank_dac qtank_buffer qtank_peak qtank_strongarm qtank_bias
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
@@ -113,9 +115,27 @@ $(CORE_PEX): $(CORE_GDS) build/xschem/qtank_core.spice layout/merge_fingers.py l
 	$(PYTHON) layout/merge_fingers.py build/extracted/qtank_core.spice build/layout/qtank_core.fingers.spice
 	$(PYTHON) layout/well_junction.py $(CORE_GDS) build/layout/qtank_core.fingers.spice $@
 
-# signoff checks the core, KLayout renders the datasheet picture
-layout: $(CORE_PEX)
+# ---------------------------------------------------------------- gm stage layout
+# Magic's log goes to a file of its own, and its tail to the terminal when
+# the script fails.
+$(GM_GDS): layout/qtank_gm.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	@echo "magic layout/qtank_gm.tcl > build/layout/qtank_gm.magic.log"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/qtank_gm.tcl > build/layout/qtank_gm.magic.log 2>&1 || \
+	    { tail -20 build/layout/qtank_gm.magic.log >&2; exit 1; }
+	@test -s $@ -a -s build/lef/qtank_gm.lef || \
+	    { tail -20 build/layout/qtank_gm.magic.log >&2; echo "Magic wrote no $@ or LEF" >&2; exit 1; }
+
+# The gm stage's bench simulates signoff's extraction with its fingers
+# merged, as the core's do; the stage has no isolated well to add.
+$(GM_PEX): $(GM_GDS) build/xschem/qtank_gm.spice layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/qtank_gm.toml qtank_gm -D gm_netlist=
+	$(PYTHON) layout/merge_fingers.py build/extracted/qtank_gm.spice $@
+
+# signoff checks the drawn blocks, KLayout renders the datasheet picture
+layout: $(CORE_PEX) $(GM_PEX)
 	$(SIGNOFF) run signoff/qtank_core.toml --only drc,lvs
+	$(SIGNOFF) run signoff/qtank_gm.toml --only drc,lvs
 	$(PYTHON_EXE) layout/plot_core.py $(CORE_GDS) doc/core_layout.png
 
 # The datasheet plots are generated files, committed with this rule. Every
@@ -141,12 +161,12 @@ sequencer:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORE_JOBS := 2
 
-# The drawn core's short configuration runs beside the whole resonator's, on
+# The drawn blocks' short configurations run beside the whole resonator's, on
 # cores that the latter leaves idle near its end; each log is printed whole.
-signoff: netlists cosim $(OSDI) $(CORE_PEX)
+signoff: netlists cosim $(OSDI) $(CORE_PEX) $(GM_PEX)
 	@mkdir -p build
 	@pids=""; for config in $(CONFIGS); do \
-	    jobs=$(JOBS); case $$config in *qtank_core.toml) jobs=$(CORE_JOBS);; esac; \
+	    jobs=$(JOBS); case $$config in *qtank_core.toml|*qtank_gm.toml) jobs=$(CORE_JOBS);; esac; \
 	    $(SIGNOFF) run $$config -j $$jobs > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \

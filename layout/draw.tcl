@@ -146,6 +146,51 @@ proc mos {inst dev x y w l nf {flip 0} {ring S} {style strap}} {
                       sx [expr {$x + $os*($rr + 1.05)}] sy1 [expr {$y - $hi}] sy2 [expr {$y - $lo}]]
 }
 
+# Row of fingers on one kit device, each stripe and gate left for the
+# caller to wire: stripe i lies at x0 + i*pitch and finger k between
+# stripes k and k+1.  Finger k has its gate pad above the diffusion (ty1 to
+# ty2) if it is in the list up, and below it (by1 to by2) if in down; below
+# l 0.26 the kit alternates them.  The ring has cuts to m1 on its left and
+# right sides only, so that gate stubs can cross its top and bottom.
+proc fingers {inst dev x y w l nf} {
+    upvar 1 t t
+    set c [cell $dev w $w l $l nf $nf viagl 100 viagr 100]
+    lassign [ring $c] rl rb rr rt
+    lassign [probe $c [string index $dev 0]diffc -200 -200 200 200] x0 - xn -
+    set pitch [expr {($xn - $x0 - 0.17) / $nf}]
+    set x0    [expr {$x0 + 0.085}]
+    set left  [expr {$rl + 0.3}]
+    set right [expr {$rr - 0.3}]
+    lassign [probe $c m1 $left [expr {$w/2.0 + 0.05}] $right [expr {$rt - 0.2}]] - ty1 - ty2
+    lassign [probe $c m1 $left [expr {$rb + 0.2}] $right [expr {-$w/2.0 - 0.05}]] - by1 - by2
+
+    # Pads of the first two fingers, which the rest repeat.  An empty probe
+    # gives a box of one internal unit at the origin.
+    foreach k {0 1} {
+        set xf [expr {$x0 + ($k + 0.5)*$pitch}]
+        lassign [probe $c m1 [expr {$xf - 0.05}] $ty1 [expr {$xf + 0.05}] $ty2] x1 - x2 -
+        set above($k) [expr {$x2 - $x1 > 0.05}]
+        lassign [probe $c m1 [expr {$xf - 0.05}] $by1 [expr {$xf + 0.05}] $by2] x1 - x2 -
+        set below($k) [expr {$x2 - $x1 > 0.05}]
+    }
+    place $inst $c $x $y
+    set up {}
+    set down {}
+    for {set k 0} {$k < $nf} {incr k} {
+        if {$above([expr {$k % 2}])} { lappend up $k }
+        if {$below([expr {$k % 2}])} { lappend down $k }
+    }
+    array set t [list x0 [expr {$x + $x0}] pitch $pitch up $up down $down \
+        ty1 [expr {$y + $ty1}] ty2 [expr {$y + $ty2}] by1 [expr {$y + $by1}] by2 [expr {$y + $by2}] \
+        rl [expr {$x + $rl}] rr [expr {$x + $rr}] rb [expr {$y + $rb}] rt [expr {$y + $rt}]]
+}
+
+# Stripe of a finger row cut to m2 from y1 to y2
+proc stripe {x y1 y2} {
+    rect m1 [expr {$x - 0.13}] [expr {$y1 - 0.06}] [expr {$x + 0.13}] [expr {$y2 + 0.06}]
+    via m1 m2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2 0
+}
+
 # MIM centred on its capm: the capm box (c) and the x span of the kit's
 # strip that brings the bottom plate up to m4 (v)
 proc mim {inst side x y {flip 0}} {
@@ -162,7 +207,7 @@ proc mim {inst side x y {flip 0}} {
 }
 
 # Poly resistor with its ring on the VSS rail at ybottom: top (t) and
-# bottom (b) contact pads
+# bottom (b) contact pads, and the ring's top line (rt)
 proc res {inst len x ybottom} {
     upvar 1 t t
     set c [cell res_high_po_0p35 l $len viagb 100]
@@ -172,7 +217,7 @@ proc res {inst len x ybottom} {
     lassign [probe $c m1 -10 [expr {$rb + 0.2}] 10 0] bx1 by1 bx2 by2
     place $inst $c $x $y
     array set t [list rb $ybottom bx1 [expr {$x + $bx1}] bx2 [expr {$x + $bx2}] \
-        by2 [expr {$y + $by2}] by1 [expr {$y + $by1}] ty2 [expr {$y + $ty2}]]
+        by2 [expr {$y + $by2}] by1 [expr {$y + $by1}] ty2 [expr {$y + $ty2}] rt [expr {$y + $rt}]]
 }
 
 # ---------------------------------------------------------------- output

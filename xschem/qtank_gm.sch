@@ -41,13 +41,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 360 260 0 0 {name=CVB model=cap_mim_m3_1 W=20 
 C {lab_pin.sym} 360 230 0 1 {name=l17 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 360 290 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {bias decoupling} 300 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 260 0 0 {name=M1 L=0.15 W=135 nf=27 mult=1 ad=20.3 as=20.3 pd=148.12 ps=148.12 nrd=0.00215 nrs=0.00215 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 260 0 0 {name=M1 L=0.15 W=135 nf=28 mult=1 ad=20.3 as=20.3 pd=148.12 ps=148.12 nrd=0.00215 nrs=0.00215 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 230 0 1 {name=l19 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 700 260 0 0 {name=l20 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 740 290 0 1 {name=l21 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 740 260 0 1 {name=l22 sig_type=std_logic lab=VSS}
 T {gm near 20 mS at 1.5 mA, wide for noise at 85 C} 660 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 260 0 0 {name=M2 L=0.15 W=135 nf=27 mult=1 ad=20.3 as=20.3 pd=148.12 ps=148.12 nrd=0.00215 nrs=0.00215 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {28 fingers of 4.82 um for the layout's ABBA pairs; fingers of 6.75 um gave 6 % less gm} 660 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 260 0 0 {name=M2 L=0.15 W=135 nf=28 mult=1 ad=20.3 as=20.3 pd=148.12 ps=148.12 nrd=0.00215 nrs=0.00215 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 230 0 1 {name=l23 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1060 260 0 0 {name=l24 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1100 290 0 1 {name=l25 sig_type=std_logic lab=TAIL}
