@@ -18,7 +18,7 @@ BACKOFF   := $(shell sed -n 's/.*parameter int BACKOFF *= *\([0-9]*\).*/\1/p' rt
 COSIM     := build/cosim/qtank_seq.vvp build/cosim/qtank_seq_cosim.so
 OSDI      := build/osdi/qtank.osdi
 
-.PHONY: all netlists cosim typ corners crossings coilmargin sequence tmsearch blocks model layout plots test unit sequencer flow signoff pending clean
+.PHONY: all netlists cosim typ corners crossings coilmargin sequence tmsearch blocks model layout bufferlayout plots test unit sequencer flow signoff pending clean
 
 all: netlists cosim $(OSDI)
 
@@ -130,6 +130,32 @@ plots: netlists $(CORE_PEX) model
 	-$(SIGNOFF) sim $(CONFIG) compression --samples 0 --out build/plots/compression
 	$(PYTHON) doc/plots.py --response build/plots --conductance build/plots \
 	    --compression build/plots/compression --tuning build/model
+
+# ---------------------------------------------------------------- buffer layout
+# The drawn buffer is built as the core is, from its script to signoff's
+# extraction with the fingers merged and the followers' p-well junction
+# added. The junction is taken at the followers' reverse bias at tt, which
+# the buffer bench prints as well_bias_v. Magic's log stays in its file.
+BUFFER_GDS  := build/layout/qtank_buffer.gds
+BUFFER_PEX  := build/layout/qtank_buffer.merged.spice
+BUFFER_BIAS := 0.76
+
+$(BUFFER_GDS): layout/qtank_buffer.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/qtank_buffer.tcl > build/layout/qtank_buffer.magic.log 2>&1 \
+	    || { tail -20 build/layout/qtank_buffer.magic.log >&2; exit 1; }
+	@test -s $@ -a -s build/lef/qtank_buffer.lef || { echo "Magic wrote no $@ or LEF" >&2; exit 1; }
+
+$(BUFFER_PEX): $(BUFFER_GDS) build/xschem/qtank_buffer.spice layout/merge_fingers.py layout/well_junction.py
+	$(SIGNOFF) extract signoff/qtank_buffer.toml qtank_buffer -D buffer_netlist=
+	$(PYTHON) layout/merge_fingers.py build/extracted/qtank_buffer.spice build/layout/qtank_buffer.fingers.spice
+	$(PYTHON) layout/well_junction.py $(BUFFER_GDS) build/layout/qtank_buffer.fingers.spice $@ --bias $(BUFFER_BIAS)
+
+bufferlayout: $(BUFFER_PEX)
+	$(SIGNOFF) run signoff/qtank_buffer.toml --only drc,lvs -j 2
+
+layout: bufferlayout
+signoff: $(BUFFER_PEX)
 
 # ---------------------------------------------------------------- tests
 unit:

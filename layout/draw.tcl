@@ -27,12 +27,19 @@ proc via {from to x1 y1 x2 y2 {grow 1}} {
     }
 }
 
-# Vertical run from a device exit to a bus, with the cuts onto the bus
-proc drop {layer x y ybus bus} {
-    set h [expr {$layer eq "m1" ? 0.15 : 0.25}]
+# Vertical run from a device exit to a bus, with the cuts onto the bus.
+# A run given a width for its current gets cuts as wide.
+proc drop {layer x y ybus bus {width {}}} {
+    if {$width eq ""} {
+        set h [expr {$layer eq "m1" ? 0.15 : 0.25}]
+        set v 0.16
+    } else {
+        set h [expr {$width/2.0}]
+        set v [expr {$h - 0.09}]
+    }
     rect $layer [expr {$x - $h}] $y [expr {$x + $h}] [expr {$ybus + ($ybus > $y ? 0.3 : -0.3)}]
     if {$bus ne $layer} {
-        via {*}[lsort [list $layer $bus]] [expr {$x - 0.16}] [expr {$ybus - 0.3}] [expr {$x + 0.16}] [expr {$ybus + 0.3}]
+        via {*}[lsort [list $layer $bus]] [expr {$x - $v}] [expr {$ybus - 0.3}] [expr {$x + $v}] [expr {$ybus + 0.3}]
     }
 }
 
@@ -162,17 +169,60 @@ proc mim {inst side x y {flip 0}} {
 }
 
 # Poly resistor with its ring on the VSS rail at ybottom: top (t) and
-# bottom (b) contact pads
-proc res {inst len x ybottom} {
+# bottom (b) contact pads.  Any other device and its parameters may follow.
+proc res {inst len x ybottom {dev res_high_po_0p35} args} {
     upvar 1 t t
-    set c [cell res_high_po_0p35 l $len viagb 100]
+    set c [cell $dev l $len viagb 100 {*}$args]
     lassign [ring $c] - rb - rt
     set y [expr {$ybottom - $rb}]
     lassign [probe $c m1 -10 0 10 [expr {$rt - 0.2}]] tx1 ty1 tx2 ty2
     lassign [probe $c m1 -10 [expr {$rb + 0.2}] 10 0] bx1 by1 bx2 by2
     place $inst $c $x $y
     array set t [list rb $ybottom bx1 [expr {$x + $bx1}] bx2 [expr {$x + $bx2}] \
-        by2 [expr {$y + $by2}] by1 [expr {$y + $by1}] ty2 [expr {$y + $ty2}]]
+        by2 [expr {$y + $by2}] by1 [expr {$y + $by1}] ty2 [expr {$y + $ty2}] \
+        tx1 [expr {$x + $tx1}] tx2 [expr {$x + $tx2}] ty1 [expr {$y + $ty1}] rt [expr {$y + $rt}]]
+}
+
+# ---------------------------------------------------------------- wells
+# Deep n-well under a box, with n-well over all of it and the kit's n-tap
+# ring on its edge. The p-well islands are painted into it afterwards.
+proc deepwell {x1 y1 x2 y2} {
+    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    sky130::deep_nwell_draw
+    rect nwell $x1 $y1 $x2 $y2
+}
+
+# NMOS in its own p-well island, margin wide beyond its guard ring, with
+# the body on the source. The drain runs up to the m2 rail at ytie on the
+# n-well's tap ring, which is tied to the rail above the device.
+proc island {inst x y w l nf flip ytie margin {width {}}} {
+    upvar 1 t t
+    lassign [ring [cell nfet_01v8 w $w l $l nf $nf]] rl rb rr rt
+    set i [expr {($rr - $rl)/2 + $margin}]
+    rect pwell [expr {$x - $i}] [expr {$y + $rb - $margin}] [expr {$x + $i}] [expr {$y + $rt + $margin}]
+    mos $inst nfet_01v8 $x $y $w $l $nf $flip
+    drop m2 $t(dx) $t(dy1) $ytie m2 $width
+    via li m1 [expr {$x - 0.4}] [expr {$ytie - 0.085}] [expr {$x + 0.4}] [expr {$ytie + 0.085}]
+    via m1 m2 [expr {$x - 0.4}] [expr {$ytie - 0.13}] [expr {$x + 0.4}] [expr {$ytie + 0.13}]
+}
+
+# ---------------------------------------------------------------- supplies
+# VDD and VSS pins on both edges in m2 from 0 to ymax, VSS outside VDD.
+# Every rail runs out to its own pins, the m1 ones under VDD to VSS.
+proc supplies {X ymax} {
+    global rails
+    foreach s {-1 1} {
+        pin VDD m2 [expr {$s*$X}] 0 [expr {$s*($X + 1.5)}] $ymax
+        pin VSS m2 [expr {$s*($X + 2.0)}] 0 [expr {$s*($X + 3.5)}] $ymax
+    }
+    foreach r $rails {
+        lassign $r net layer y h
+        set x [expr {$net eq "VSS" ? $X + 2.75 : $X + 0.75}]
+        hbus $layer [expr {-$x - 0.75}] [expr {$x + 0.75}] $y $h
+        if {$layer eq "m1"} {
+            foreach s {-1 1} { via m1 m2 [expr {$s*$x - 0.5}] [expr {$y - 0.2}] [expr {$s*$x + 0.5}] [expr {$y + 0.2}] }
+        }
+    }
 }
 
 # ---------------------------------------------------------------- output

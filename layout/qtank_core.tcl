@@ -121,20 +121,13 @@ set yd2    [expr {$yA + $hf + $edge}]
 set yVDD   [expr {$yd2 + 0.03}]
 set yTP    [expr {$yVDD + 1.6}]
 set yTN    [expr {$yVDD + 3.1}]
-box [q -$xd]um [q $yd1]um [q $xd]um [q $yd2]um
-sky130::deep_nwell_draw
-rect nwell -$xd $yd1 $xd $yd2
+deepwell -$xd $yd1 $xd $yd2
 rail VDD m2 $yVDD 0.5
 foreach {inst k x flip} [list M1A 1 [expr {-1.5*$pf}] 0  M2A 2 [expr {-0.5*$pf}] 0 \
                               M2B 2 [expr {0.5*$pf}] 1   M1B 1 [expr {1.5*$pf}] 1] {
-    set i [expr {$wf/2 + $island}]
-    rect pwell [expr {$x - $i}] [expr {$yA - $hf - $island}] [expr {$x + $i}] [expr {$yA + $hf + $island}]
-    mos $inst nfet_01v8 $x $yA $fw $fl $fn $flip
+    island $inst $x $yA $fw $fl $fn $flip $yVDD $island
     drop m2 $t(sx) $t(sy2) [set yS$k] m3
-    drop m2 $t(dx) $t(dy1) $yVDD m2
     drop m1 $t(gx) $t(gy2) [expr {$k == 1 ? $yTP : $yTN}] m4
-    via li m1 [expr {$x - 0.4}] [expr {$yVDD - 0.085}] [expr {$x + 0.4}] [expr {$yVDD + 0.085}]
-    via m1 m2 [expr {$x - 0.4}] [expr {$yVDD - 0.13}] [expr {$x + 0.4}] [expr {$yVDD + 0.13}]
     lappend sx$k $t(sx)
     lappend gx$k $t(gx)
 }
@@ -353,20 +346,7 @@ for {set n 0} {$n < $bits} {incr n} {
 }
 
 # ---------------------------------------------------------------- supplies and pins
-# VSS outside VDD on both edges in m2; the m1 rails pass under VDD to VSS
-set X [expr {max(-$xTP + 2.0, $xm + 2.5)}]
-foreach s {-1 1} {
-    pin VDD m2 [expr {$s*$X}] 0 [expr {$s*($X + 1.5)}] $ymax
-    pin VSS m2 [expr {$s*($X + 2.0)}] 0 [expr {$s*($X + 3.5)}] $ymax
-}
-foreach r $rails {
-    lassign $r net layer y h
-    set x [expr {$net eq "VSS" ? $X + 2.75 : $X + 0.75}]
-    hbus $layer [expr {-$x - 0.75}] [expr {$x + 0.75}] $y $h
-    if {$layer eq "m1"} {
-        foreach s {-1 1} { via m1 m2 [expr {$s*$x - 0.5}] [expr {$y - 0.2}] [expr {$s*$x + 0.5}] [expr {$y + 0.2}] }
-    }
-}
+supplies [expr {max(-$xTP + 2.0, $xm + 2.5)}] $ymax
 foreach {name x} $tunes { pin $name m3 [expr {$x - 0.3}] [expr {$ymax - 1.0}] [expr {$x + 0.3}] $ymax }
 
 # ---------------------------------------------------------------- output

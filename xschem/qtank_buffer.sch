@@ -19,6 +19,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=OUTP}
 T {follower in isolated p-well, body on source, 600 um a side for 2.3 dB of loss at tt} -60 50 0 0 0.2 0.2 {}
 T {5 um fingers, 0.2 dB less loss than 10 um at tt and ss in the kit models} -60 80 0 0 0.2 0.2 {}
+T {the p-well to deep n-well junction on OUTP and OUTN comes from the drawn layout's extraction} -60 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=M1B L=0.15 W=300 nf=60 mult=1 ad=43.5 as=44.95 pd=317.4 ps=327.98 nrd=0.000967 nrs=0.000967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 340 0 0 0 {name=l6 sig_type=std_logic lab=GP}
@@ -34,13 +35,6 @@ C {lab_pin.sym} 1100 -30 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1060 0 0 0 {name=l14 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1100 30 0 1 {name=l15 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1100 0 0 1 {name=l16 sig_type=std_logic lab=OUTN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 0 0 0 {name=CW1 model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1440 -30 0 1 {name=l17 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1440 30 0 1 {name=l18 sig_type=std_logic lab=VDD}
-T {p-well to deep n-well junction, 0.5 pF estimate for 600 um of follower} 1380 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=CW2 model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 230 0 1 {name=l19 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 0 290 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 360 260 0 0 {name=MC1 L=0.15 W=140 nf=14 mult=1 ad=20.3 as=23.2 pd=144.06 ps=164.64 nrd=0.00207 nrs=0.00207 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 230 0 1 {name=l21 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 340 260 0 0 {name=l22 sig_type=std_logic lab=NCAS}

@@ -1,5 +1,5 @@
 # ============================================================================
-#  test_well_junction.py  p-well junction added to the extracted core
+#  test_well_junction.py  p-well junction added to an extraction
 # ============================================================================
 
 import importlib.util
@@ -17,9 +17,10 @@ spec.loader.exec_module(well_junction)
 CASE = ROOT / "tests" / "cases" / "well_junction"
 
 
-def run(tmp_path, gds=CASE / "islands.gds.txt", netlist=CASE / "core.spice", kit=CASE / "kit"):
+def run(tmp_path, gds=CASE / "islands.gds.txt", netlist=CASE / "core.spice", kit=CASE / "kit", bias=None):
     target = tmp_path / "out.spice"
-    well_junction.main([str(gds), str(netlist), str(target), "--kit", str(kit)])
+    options = [] if bias is None else ["--bias", str(bias)]
+    well_junction.main([str(gds), str(netlist), str(target), "--kit", str(kit), *options])
     return target.read_text().splitlines()
 
 
@@ -38,6 +39,27 @@ def test_known_islands_give_known_capacitance(tmp_path):
     assert lines[-1] == ".ends cell"
     assert lines[-4].startswith("* isolated p-well junction at 0.9 V")
     assert "C0 s1 VSS 1e-15" in lines
+
+
+def test_buffer_islands_take_their_own_reverse_bias(tmp_path):
+    lines = run(tmp_path, gds=CASE / "buffer.gds.txt", netlist=CASE / "buffer.spice", bias=0.76)
+
+    # OUTP and OUTN each have two islands of 64 um2 and 32 um; OUTP's metal2
+    # crosses OUTN's metal1 without joining it
+    bottom = 600e-18 / (1 + 0.76 / 0.3) ** 0.5 - 100e-18
+    side = 600e-18 / (1 + 0.76 / 0.9)
+    found = capacitors(lines)
+    assert set(found) == {"OUTP", "OUTN"}
+    for net in ("OUTP", "OUTN"):
+        assert found[net] == ("VDD", pytest.approx(128 * bottom + 64 * side, rel=1e-3))
+    assert lines[-4].startswith("* isolated p-well junction at 0.76 V")
+    assert lines[-1] == ".ends buffer"
+
+
+def test_a_bias_that_is_not_reverse_fails(tmp_path):
+    for bias in (0, -0.2):
+        with pytest.raises(SystemExit):
+            run(tmp_path, gds=CASE / "buffer.gds.txt", netlist=CASE / "buffer.spice", bias=bias)
 
 
 def test_via_on_a_mim_plate_does_not_join_the_plates(tmp_path):
