@@ -14,7 +14,7 @@ set pullup       {0.42 1}               ;# MUA MUB w l
 #                  side  units
 set c1           {30     6}             ;# each side
 set c3           20                     ;# C3A C3B
-set cf           4
+set cf           2                      ;# fixed MIM side, cut from 4 since the gm stage and buffer are drawn
 set cnc          15
 set unit         4.9
 set bits         5

@@ -102,10 +102,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 780 0 0 {name=CNC model=cap_mim_m3_1 W=15
 C {lab_pin.sym} 1080 750 0 1 {name=l59 sig_type=std_logic lab=NCAS}
 C {lab_pin.sym} 1080 810 0 1 {name=l60 sig_type=std_logic lab=VSS}
 T {filters the divider} 1020 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 780 0 0 {name=CF model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 780 0 0 {name=CF model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1440 750 0 1 {name=l61 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 1440 810 0 1 {name=l62 sig_type=std_logic lab=TN}
-T {fixed MIM, one plate, centres the bank} 1380 830 0 0 0.2 0.2 {}
+T {fixed MIM, one plate, cut to 2 um as the gm stage and buffer were drawn} 1380 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1040 0 0 {name=CA4 model=cap_mim_m3_1 W=4.9 L=4.9 MF=16 spiceprefix=X}
 C {lab_pin.sym} 0 1010 0 1 {name=l63 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 0 1070 0 1 {name=l64 sig_type=std_logic lab=PA4}
