@@ -55,12 +55,12 @@ def test_known_table():
     binding, stretch = tables(result.stdout)
     assert binding == [
         ["Gain at 1950 MHz, input pins to 100 ohm", "at least 3 dB", "8.71 dB", "7.21 dB", "ss",
-         "extracted core", RUN],
+         "extracted RF path", RUN],
         ["Noise figure at 1950 MHz, 100 ohm source", "at most 15 dB", "15.80 dB", "15.80 dB, missed", "tt",
-         "extracted core", RUN],
+         "extracted RF path", RUN],
     ]
     assert stretch == [
-        ["Rejection at 2110 MHz", "at least 12 dB", "10.12 dB", "10.12 dB, missed", "tt", "extracted core", RUN],
+        ["Rejection at 2110 MHz", "at least 12 dB", "10.12 dB", "10.12 dB, missed", "tt", "extracted RF path", RUN],
     ]
 
 
@@ -95,9 +95,9 @@ def test_own_rows_get_their_table():
     assert binding == tables(generate(CASES / "run").stdout)[0]
     assert own == [
         ["Largest DAC step error (ss only)", "at most 0.50 LSB", "not run at tt", "0.31 LSB, missed", "ss",
-         "extracted core", RUN],
+         "extracted RF path", RUN],
         ["Codes at which the net conductance does not fall", "at most 0", "0", "1, missed", "ss",
-         "extracted core", RUN],
+         "extracted RF path", RUN],
     ]
 
 
