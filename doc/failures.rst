@@ -954,3 +954,38 @@ machine, 287 400 time points each), and 9.2 CPU minutes alone in the system
 bench at commit cbf1e16. The time points and iterations are the same, so the
 extra cost is device evaluation. The CPU budget of a system run stays open
 (section 14).
+
+
+32. The gm pair's finger count and its common centroid
+======================================================
+
+The input pair is drawn in one row with the finger pairs around each drain
+in the order M1 M2 M2 M1, which needs a multiple of four fingers a side. The
+first drawing used 20 fingers of 6.75 um a side and lost about 6 % of the
+stage's transconductance in the kit models at tt (``gmstage`` bench). The
+pair is now 28 fingers of 4.82 um a side, 134.96 um against the schematic's
+135 um, and the drawn stage gives 8.29 mS at tt against 8.38 mS for the
+schematic with the same fingers, the rest lost to the wiring of the gates.
+
+33. One finger of a wide device passes LVS
+==========================================
+
+The buffer's layout fault was first one finger left out of a sink half (55 of
+110) or of a follower (59 of 60). signoff's LVS compares sizes within 1 %,
+so a sink half drawn with 54 fingers matched its schematic. The fault now
+leaves one of the 14 fingers of the OUTN side's cascode MC2 out (130 um
+against 140 um), which LVS refuses.
+
+34. The fixed MIM could not be dropped outright
+===============================================
+
+The drawn gm stage and buffer add about 7 and 50 fF to each tank pin, and
+the tuning code at ss and ss_cold fell from 4 to 3 of 31 (``core`` bench).
+The fixed MIM (4 by 4 um) was first removed from the core script, but its
+two plate straps are also where the tank pins' bars meet the bank, and the
+shortened bars left the tank pins joined to the followers' sources in the
+drawing (LVS: port TP with S1's devices). The MIM is now 2 by 2 um with the
+drawing otherwise unchanged, and the tuning codes are 4 at ss and ss_cold,
+12 at tt and 22 at ff, and 4 to 21 at the crossings with the lossier coil
+too (``core`` bench, commit fd63978, and ``signoff sim`` of
+``benches/crossings.toml``).
