@@ -989,3 +989,23 @@ drawing otherwise unchanged, and the tuning codes are 4 at ss and ss_cold,
 12 at tt and 22 at ff, and 4 to 21 at the crossings with the lossier coil
 too (``core`` bench, commit fd63978, and ``signoff sim`` of
 ``benches/crossings.toml``).
+
+35. The bank's switches bent the onset law at high tuning codes
+===============================================================
+
+With the gm stage and buffer drawn, the CI run of commit ce27899 missed the
+metal-coil drift row at ff: onset codes 28 at -40 C and 32 at 85 C, and a
+code latched at 85 C gave loaded Q 31.59 at -40 C (limit 30). At ss the
+onset moved the other way (43 to 40) and at tt not at all. Sweeping the
+tank's conductance against the Q-enhancement code at fixed tuning codes
+(outside CI, at the extracted netlist of that run) showed that the onset's
+move from -40 to 85 C follows the tuning code, not the process: at ff it was
+-0.1 code at tuning code 4, +0.9 at 12, +2.8 at 21 and +4.0 at 28 with the
+specification's coil. Each bank unit that is switched in adds the loss of
+its switch, whose on-resistance rises with temperature, and ff uses 21 of
+the 31 units. Twice the switch width halved that move but cost about two
+tuning codes of off-state capacitance at ss, where the code is 4. Low-Vt
+switches of the same size (``nfet_01v8_lvt``) cut the move at ff from +2.8
+to +1.4 codes with no loss of tuning range. With them the metal-coil drift
+bench gives onsets 29 and 30 at ff and Q from 20.01 to 28.13 (``signoff
+sim`` of ``coildrift`` at ff, tt and ss, before the CI run that records it).

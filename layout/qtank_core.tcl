@@ -8,7 +8,7 @@ set follower     {10   0.3     18}      ;# M1A M1B M2A M2B
 set cascode      {10   0.15     8}      ;# MC1 MC2, m=2 each
 set mirror       {10   0.5     40}      ;# MS1 MS2, m=2 each
 set diode        {16   0.5      2}      ;# MD
-set switch       {5    0.15}            ;# MW, 2^bit fingers
+set switch       {5    0.15}            ;# MW, low Vt, 2^bit fingers
 set pulldown     {0.42 0.5 1 2 4}       ;# MDA MDB width by bit
 set pullup       {0.42 1}               ;# MUA MUB w l
 #                  side  units
@@ -316,7 +316,7 @@ for {set n 0} {$n < $bits} {incr n} {
     via m2 m3 [expr {$xT - 0.16}] [expr {$yT - 0.16}] [expr {$xT + 0.16}] [expr {$yT + 0.16}]
     lappend tunes TUNE$b $xT
 
-    mos MW$b nfet_01v8 0 $y $sw $sl [expr {1 << $b}] 0 bottom
+    mos MW$b nfet_01v8_lvt 0 $y $sw $sl [expr {1 << $b}] 0 bottom
     rect m2 [expr {-$xc - 0.3}] [expr {$y + 0.2}] $t(dx) [expr {$y + 0.8}]
     via m2 m3 [expr {-$xc - 0.2}] [expr {$y + 0.3}] [expr {-$xc + 0.2}] [expr {$y + 0.7}] 0
     rect m2 [expr {$xc + 0.3}] [expr {$y - 0.8}] $t(sx) [expr {$y - 0.2}]

@@ -113,12 +113,12 @@ T {bank unit 50 fF per side, 25 fF differential} -60 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1040 0 0 {name=CB4 model=cap_mim_m3_1 W=4.9 L=4.9 MF=16 spiceprefix=X}
 C {lab_pin.sym} 360 1010 0 1 {name=l65 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 360 1070 0 1 {name=l66 sig_type=std_logic lab=PB4}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1040 0 0 {name=MW4 L=0.15 W=80 nf=16 mult=1 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.00362 nrs=0.00362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1040 0 0 {name=MW4 L=0.15 W=80 nf=16 mult=1 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.00362 nrs=0.00362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 1010 0 1 {name=l67 sig_type=std_logic lab=PA4}
 C {lab_pin.sym} 700 1040 0 0 {name=l68 sig_type=std_logic lab=TUNE4}
 C {lab_pin.sym} 740 1070 0 1 {name=l69 sig_type=std_logic lab=PB4}
 C {lab_pin.sym} 740 1040 0 1 {name=l70 sig_type=std_logic lab=VSS}
-T {switch, Q above 40 with the units} 660 1090 0 0 0.2 0.2 {}
+T {low-Vt switch: its on-resistance, whose loss grows with temperature and with the units on, sets the onset drift at high tuning codes} 660 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 1040 0 0 {name=MDA4 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 1010 0 1 {name=l71 sig_type=std_logic lab=PA4}
 C {lab_pin.sym} 1060 1040 0 0 {name=l72 sig_type=std_logic lab=TUNE4}
@@ -147,7 +147,7 @@ C {lab_pin.sym} 720 1330 0 1 {name=l88 sig_type=std_logic lab=PA3}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1300 0 0 {name=CB3 model=cap_mim_m3_1 W=4.9 L=4.9 MF=8 spiceprefix=X}
 C {lab_pin.sym} 1080 1270 0 1 {name=l89 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 1080 1330 0 1 {name=l90 sig_type=std_logic lab=PB3}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1300 0 0 {name=MW3 L=0.15 W=40 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 1300 0 0 {name=MW3 L=0.15 W=40 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1460 1270 0 1 {name=l91 sig_type=std_logic lab=PA3}
 C {lab_pin.sym} 1420 1300 0 0 {name=l92 sig_type=std_logic lab=TUNE3}
 C {lab_pin.sym} 1460 1330 0 1 {name=l93 sig_type=std_logic lab=PB3}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 1440 1590 0 1 {name=l112 sig_type=std_logic lab=PA2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1820 0 0 {name=CB2 model=cap_mim_m3_1 W=4.9 L=4.9 MF=4 spiceprefix=X}
 C {lab_pin.sym} 0 1790 0 1 {name=l113 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 0 1850 0 1 {name=l114 sig_type=std_logic lab=PB2}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1820 0 0 {name=MW2 L=0.15 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 1820 0 0 {name=MW2 L=0.15 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 1790 0 1 {name=l115 sig_type=std_logic lab=PA2}
 C {lab_pin.sym} 340 1820 0 0 {name=l116 sig_type=std_logic lab=TUNE2}
 C {lab_pin.sym} 380 1850 0 1 {name=l117 sig_type=std_logic lab=PB2}
@@ -209,7 +209,7 @@ C {lab_pin.sym} 360 2110 0 1 {name=l136 sig_type=std_logic lab=PA1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 2080 0 0 {name=CB1 model=cap_mim_m3_1 W=4.9 L=4.9 MF=2 spiceprefix=X}
 C {lab_pin.sym} 720 2050 0 1 {name=l137 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 720 2110 0 1 {name=l138 sig_type=std_logic lab=PB1}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 2080 0 0 {name=MW1 L=0.15 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 2080 0 0 {name=MW1 L=0.15 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1100 2050 0 1 {name=l139 sig_type=std_logic lab=PA1}
 C {lab_pin.sym} 1060 2080 0 0 {name=l140 sig_type=std_logic lab=TUNE1}
 C {lab_pin.sym} 1100 2110 0 1 {name=l141 sig_type=std_logic lab=PB1}
@@ -240,7 +240,7 @@ C {lab_pin.sym} 1080 2370 0 1 {name=l160 sig_type=std_logic lab=PA0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 2340 0 0 {name=CB0 model=cap_mim_m3_1 W=4.9 L=4.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1440 2310 0 1 {name=l161 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 1440 2370 0 1 {name=l162 sig_type=std_logic lab=PB0}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=MW0 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2600 0 0 {name=MW0 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2570 0 1 {name=l163 sig_type=std_logic lab=PA0}
 C {lab_pin.sym} -20 2600 0 0 {name=l164 sig_type=std_logic lab=TUNE0}
 C {lab_pin.sym} 20 2630 0 1 {name=l165 sig_type=std_logic lab=PB0}
