@@ -270,6 +270,18 @@ proc supplies {X ymax} {
     }
 }
 
+# ---------------------------------------------------------------- start
+# Delete the old GDS first, so that a run that stops on an error leaves
+# nothing behind for the checks to pass on, then open the top cell
+proc start {} {
+    global top
+    file delete build/layout/$top.gds
+    cellname create $top
+    load $top
+    units internal
+    snap internal
+}
+
 # ---------------------------------------------------------------- output
 # GDS for the checks, and a LEF for the integrator with every metal but the
 # pins hidden under obstructions

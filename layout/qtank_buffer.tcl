@@ -22,14 +22,7 @@ set ports {TP TN OUTP OUTN NBIAS VDD VSS}
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# Delete the old GDS first, so that a run that stops on an error leaves
-# nothing behind for the checks to pass on
-file delete build/layout/$top.gds
-
-cellname create $top
-load $top
-units internal
-snap internal
+start
 
 lassign $follower fw fl fn
 lassign $cascode  cw cl cn

@@ -20,14 +20,7 @@ set ports {INP INN TP TN NBIAS VDD VSS}
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# Delete the old GDS first, so that a run that stops on an error leaves
-# nothing behind for the checks to pass on
-file delete build/layout/$top.gds
-
-cellname create $top
-load $top
-units internal
-snap internal
+start
 
 lassign $pair     pw pl pn
 lassign $cascode  cw cl cn
@@ -222,18 +215,7 @@ foreach {inst input res net s xc} [list CIP INP RGP GP -1 $xcL  CIN INN RGN GN 1
 # ---------------------------------------------------------------- supplies and pins
 # VSS outside VDD on both edges in m2; the m1 rails pass under VDD to VSS
 set X [expr {$xC + $coupling/2.0 + 0.2 + 1.5}]
-foreach s {-1 1} {
-    pin VDD m2 [expr {$s*$X}] 0 [expr {$s*($X + 1.5)}] $ytop
-    pin VSS m2 [expr {$s*($X + 2.0)}] 0 [expr {$s*($X + 3.5)}] $ytop
-}
-foreach r $rails {
-    lassign $r net layer y h
-    set x [expr {$net eq "VSS" ? $X + 2.75 : $X + 0.75}]
-    hbus $layer [expr {-$x - 0.75}] [expr {$x + 0.75}] $y $h
-    if {$layer eq "m1"} {
-        foreach s {-1 1} { via m1 m2 [expr {$s*$x - 0.5}] [expr {$y - 0.2}] [expr {$s*$x + 0.5}] [expr {$y + 0.2}] }
-    }
-}
+supplies $X $ytop
 hbus m3 [expr {-$X - 3.5}] $xNB $yNB 0.3
 pin NBIAS m3 [expr {-$X - 3.5}] [expr {$yNB - 0.3}] [expr {-$X - 2.5}] [expr {$yNB + 0.3}]
 
