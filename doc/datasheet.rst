@@ -27,10 +27,11 @@ sequencer kicks the tank, a peak detector and a StrongARM comparator report
 whether it oscillates, and a successive-approximation search finds the onset
 code. A fixed back-off from the onset then gives the code for normal operation.
 
-The negative-resistance cell and the tuning bank form the drawn core
-(qtank_core). The other blocks are schematics in the top level ``ikat_qtank``,
-and the sequencer (qtank_seq) is SystemVerilog. The block diagram shows how they
-are connected.
+The signal path is drawn: the gm stage (qtank_gm), the negative-resistance
+cell with the tuning bank (the core, qtank_core) and the buffer (qtank_buffer),
+each with a LEF (section 9). The bias, DAC, detector and comparator are
+schematics in the top level ``ikat_qtank``, and the sequencer (qtank_seq) is
+SystemVerilog. The block diagram shows how they are connected.
 
 ::
 
@@ -105,13 +106,16 @@ The pins of ``ikat_qtank`` are listed below in the order of its subcircuit.
 3. Electrical characteristics
 =============================
 
-Every whole-resonator figure is simulated with the extraction of the drawn
-core (capacitance only, parallel fingers merged into one device each), plus the
-part of the followers' p-well junction that the extraction leaves out. The other blocks are
-simulated from their schematics with estimated routing in the top level. The
-view "extracted core" marks these figures, "RTL" the sequencer's Icarus
-testbenches, "hardened sequencer" its routed flow and "model" the behavioural
-model.
+Every whole-resonator figure is simulated with the extractions of the drawn
+gm stage, core and buffer (capacitance only, parallel fingers merged into one
+device each), plus the part of the followers' p-well junction that the
+extraction leaves out in the core and the buffer. The view "extracted RF path"
+marks these figures. What is not drawn yet is estimated: the routing between
+the blocks, to the coil and to the pads (capacitance and lead resistance in the
+top level), and the bias, DAC, detector and comparator, which are simulated
+from their schematics. "Schematic" marks the figures of the bias and DAC alone,
+"RTL" the sequencer's Icarus testbenches, "hardened sequencer" its routed flow
+and "model" the behavioural model.
 
 Every testbench drives the input from a 100 ohm differential source, loads the
 output with 100 ohm differential and puts 20 mV of 100 MHz ripple on VDD. Each
@@ -128,7 +132,7 @@ The part is tuned and signed off into 100 ohm differential between OUTP and
 OUTN, and the figures of section 3 hold for that load. The source-follower
 buffer is not unilateral, so the load reaches back into the tank and moves its
 centre frequency and Q. At tt and the back-off code the buffer's differential
-output impedance at 1950 MHz is 28.8 + j75.8 ohm. It is taken with an AC
+output impedance at 1950 MHz is 27.0 + j76.5 ohm. It is taken with an AC
 current into the output pins, the load removed and the input quiet.
 
 The table below gives the response and the tank at tt for four loads, each at
@@ -146,38 +150,38 @@ and the gain of the open output is its open-circuit voltage gain.
      - Gain at 1950 MHz (dB)
      - Net conductance at f0 (mS)
    * - 100 ohm
-     - 1946.5
-     - 22.6
-     - 14.50
-     - 1.21
+     - 1946.3
+     - 21.6
+     - 14.03
+     - 1.27
    * - 200 ohm
-     - 1955.5
-     - 25.4
-     - 16.36
-     - 1.08
+     - 1955.9
+     - 24.2
+     - 15.88
+     - 1.13
    * - Open
-     - 1966.6
-     - 30.2
-     - 17.96
-     - 0.90
+     - 1967.7
+     - 28.8
+     - 17.42
+     - 0.95
    * - 100 ohm with 0.5 pF across it
-     - 1940.5
-     - 28.7
-     - 16.10
-     - 0.97
+     - 1940.1
+     - 27.5
+     - 15.68
+     - 1.00
 
 A lighter load lowers the tank loss, which raises the Q and moves the peak up.
-With the output open the Q rises by 34 % and the peak lies 16.6 MHz above
+With the output open the Q rises by 33 % and the peak lies 17.7 MHz above
 1950 MHz, beyond the specification's limit on the peak offset (section 3). The
 capacitance moves the peak down and raises the Q as well.
 
 None of these loads makes the tank oscillate at the back-off code. The net
 conductance at f0 stays positive with every load at the back-off codes that
-onset-1, onset and onset+1 give, and its least value over them is 0.90 mS, with
+onset-1, onset and onset+1 give, and its least value over them is 0.83 mS, with
 the output open.
 
 The figures come from the ``load`` testbench of ``benches/crossings.toml`` on
-the extracted core, run on commit d7cfa41 with
+the extracted RF path, run on commit 7e839ce with
 ``signoff sim benches/crossings.toml load --corner tt --samples 0 -j 1``.
 
 5. Temperature, supply and coil
@@ -203,7 +207,8 @@ then run that condition's tuning code and its three back-off codes (from
 onset-1, onset and onset+1) at the other condition. The temperature steps run
 -40 C against 85 C at the corner's supply, and the supply steps 1.71 V against
 1.89 V at the corner's temperature. The figures below are the worst over the
-three back-off codes, from the CI run of commit d7cfa41 on the extracted core.
+three back-off codes, from the CI run of commit 7e839ce on the extracted RF
+path.
 
 .. list-table::
    :header-rows: 1
@@ -215,62 +220,65 @@ three back-off codes, from the CI run of commit d7cfa41 on the extracted core.
      - ss_cold (1.71 V, -40 C)
      - ff (1.89 V, -40 C)
    * - Onset code at -40 C and at 85 C
-     - 30, 30
-     - 34, 32
+     - 30, 31
+     - 36, 34
      -
-     - 25, 27
+     - 25, 26
    * - Searched at -40 C, run at 85 C: loaded Q
-     - 22.7 to 25.0
-     - 24.8 to 27.2
+     - 21.7 to 23.7
+     - 23.7 to 25.7
      -
-     - 19.2 to 21.2
+     - 19.4 to 21.5
    * - Searched at 85 C, run at -40 C: loaded Q
-     - 21.1 to 23.1
-     - 19.8 to 21.3
+     - 20.1 to 22.0
+     - 20.2 to 21.8
      -
-     - 22.7 to 25.5
+     - 21.6 to 24.1
    * - Least gain and rejection over both ways (dB)
-     - 13.31, 10.92
-     - 14.09, 10.15
+     - 12.82, 10.55
+     - 13.34, 10.11
      -
-     - 11.07, 10.41
+     - 11.01, 10.54
    * - Onset code at 1.71 V and at 1.89 V
-     - 30, 29
-     - 32, 31
-     - 34, 32
+     - 31, 29
+     - 34, 33
+     - 36, 34
      - 26, 25
    * - Searched at 1.71 V, run at 1.89 V: loaded Q
-     - 23.2 to 25.7
-     - 24.0 to 26.3
-     - 22.5 to 24.4
-     - 22.2 to 24.9
+     - 22.1 to 24.3
+     - 24.2 to 26.5
+     - 22.0 to 23.8
+     - 21.6 to 24.1
    * - Searched at 1.89 V, run at 1.71 V: loaded Q
-     - 20.1 to 21.9
-     - 21.0 to 22.8
-     - 19.8 to 21.3
-     - 18.8 to 20.8
+     - 19.3 to 21.0
+     - 21.3 to 23.1
+     - 19.5 to 20.9
+     - 18.1 to 20.0
    * - Least gain and rejection over both ways (dB)
-     - 13.10, 10.65
-     - 12.62, 10.83
-     - 14.38, 10.15
-     - 14.40, 10.04
+     - 12.69, 10.36
+     - 12.61, 10.79
+     - 14.01, 10.44
+     - 14.25, 9.86
+
+The thinnest figure is the supply step at ff: codes found at 1.89 V and run at
+1.71 V give a loaded Q of 18.13, against the row's least of 18.
 
 The bench reference IREF feeds only the gm stage, the buffer and the
-detector. Its tolerance of ±5 % moves the supply current at tt to 19.57 mA
+detector. Its tolerance of ±5 % moves the supply current at tt to 19.90 mA
 (``current`` testbench with 52.5 uA), and its temperature coefficient moves
 the tank's loading a little. With IREF = 50 uA (1 + tc (T - 27 C)), the drift
-testbench gives a loaded Q of 19.1 to 27.4 and at least 9.61 dB of rejection both
+testbench gives a loaded Q of 19.7 to 25.4 and at least 9.86 dB of rejection both
 ways at tt, ss and ff for tc = -1.5e-3/K and +3.3e-3/K (``irefdrift``
 testbench, same CI run).
 
 The loop resistor spreads by 14 % from one passive corner to another, and
-every onset code moves with it, from 25 at ff to 34 at ss_cold at the
+every onset code moves with it, from 25 at ff to 36 at ss_cold at the
 corners, all inside the sequencer's window of codes 12 to 56.
 
 Every row is judged with the specification's coil, Q 8 at 1950 MHz at every
 temperature. A coil's Q has a tolerance, and a coil drawn in the top metal loses
 Q as it warms. The cell's most negative conductance over the DAC codes is at
-least 1.15 times the whole tank loss at every corner and crossing (1.31 at ss
+least 1.15 times the whole tank loss at every corner and crossing (1.28 at ss
 is the least at the corners). The least coil Q at 85 C is listed below. The
 first column keeps onset-1 and onset+1 at least four codes inside the window,
 and the second lets any code reach onset.
@@ -284,21 +292,23 @@ and the second lets any code reach onset.
      - Least coil Q, window kept
      - Least coil Q, any onset
    * - ss, 1.71 V
-     - 32, 39
-     - 6.45
-     - 5.97
+     - 34, 41
+     - 6.56
+     - 6.06
    * - ss, 1.71 V, low passives
-     - 27, 33
-     - 6.30
-     - 6.11
+     - 27, 34
+     - 6.35
+     - 6.15
    * - ff, 1.71 V, low passives
-     - 28, 34
-     - 6.20
-     - 5.93
+     - 27, 33
+     - 6.15
+     - 5.88
 
-Every onset therefore stays inside the window down to a coil Q of 6.45 at 85 C
-(``make coilmargin`` at commit cbf1e16, the ``coilmargin`` testbench on the
-extracted core, coil loss in steps of 0.01).
+Every onset therefore stays inside the window down to a coil Q of 6.56 at 85 C
+(``make coilmargin`` at commit 7e839ce, the ``coilmargin`` testbench on the
+extracted RF path, coil loss in steps of 0.01; the runs at ss and at ss with
+low passives were repeated alone after the kernel stopped them for want of
+memory beside other runs).
 
 A coil whose series loss follows the kit's top-metal coefficient (3.5e-3/K,
 Q 8 at 27 C, 10.5 at -40 C and 6.66 at 85 C) needs a steeper reference,
@@ -307,8 +317,9 @@ two static pins COILTC1 and COILTC0 select that slope. Each step adds loop
 current into the reference's summing node and takes an equal VBE/R current
 off it at 27 C typical, so the value at 27 C stays and the slope grows. The
 table gives the coil each select suits, found with the drift testbench at tt
-(``make coilmargin`` at commit cbf1e16 and ``signoff sim`` of the drift
-testbench at the same commit).
+(CI run of commit 7e839ce for COILTC = 0 and 2, ``make coilmargin`` at commit
+7e839ce for 1 and 3, and ``signoff sim`` of the drift testbench at that commit
+with ``--at coil_tc=6e-3``).
 
 .. list-table::
    :header-rows: 1
@@ -319,21 +330,25 @@ testbench at the same commit).
      - Drift testbench at tt, -40 C against 85 C
    * - 0
      - flat (the specification's coil)
-     - onsets 30 and 30, loaded Q 21.1 to 25.0
+     - onsets 30 and 31, loaded Q 20.1 to 23.7
    * - 1
      - 1.75e-3/K
-     - onsets 31 and 32, loaded Q 20.6 to 25.1
+     - onsets 32 and 33, loaded Q 21.4 to 23.7
    * - 2
      - 3.5e-3/K, the kit's top metal
-     - onsets 35 and 34, loaded Q 21.8 to 25.1
+     - onsets 36 and 36, loaded Q 22.6 to 25.5
    * - 3
      - about 6e-3/K
-     - onsets 40 and 42, loaded Q 21.8 to 32.6 (44 and 38, Q 23.2 to 32.1,
+     - onsets 41 and 43, loaded Q 20.8 to 30.4 (46 and 40, Q 23.1 to 32.9,
        with 5.25e-3/K)
+
+COILTC = 3, the step beyond the top metal, holds the onset within two codes
+for a coil of 6e-3/K but lets the loaded Q reach 30.4, over the 30 that the
+drift rows hold; no row judges it, and the rows judge COILTC = 0 and 2 only.
 
 With the top-metal coil and COILTC = 2 the ``coildrift`` testbench runs
 -40 C against 85 C at tt, ss and ff in CI, and every coil drift row is met
-(CI run of commit d7cfa41).
+(CI run of commit 7e839ce).
 
 .. list-table::
    :header-rows: 1
@@ -344,39 +359,44 @@ With the top-metal coil and COILTC = 2 the ``coildrift`` testbench runs
      - ss (1.71 V)
      - ff (1.89 V)
    * - Onset code at -40 C and at 85 C
-     - 35, 34
-     - 41, 38
-     - 28, 31
+     - 36, 36
+     - 44, 39
+     - 29, 30
    * - Searched at -40 C, run at 85 C: loaded Q
-     - 21.8 to 23.8
-     - 24.7 to 27.0
-     - 19.4 to 21.4
+     - 22.6 to 24.7
+     - 25.2 to 27.2
+     - 20.0 to 22.1
    * - Searched at 85 C, run at -40 C: loaded Q
-     - 23.4 to 25.1
-     - 22.6 to 23.9
-     - 26.6 to 29.3
+     - 23.7 to 25.5
+     - 21.3 to 22.5
+     - 25.6 to 28.1
    * - Least gain and rejection over both ways (dB)
-     - 13.02, 11.28
-     - 14.07, 11.17
-     - 11.26, 10.41
+     - 13.28, 11.56
+     - 13.93, 10.52
+     - 11.57, 10.50
 
-The needed slope depends on the passive corner as well as on the coil, so one
-select holds the code to about ±12 %, and ff keeps only 0.65 of loaded Q
-below 30 (design failures note, section 28). The select's law is close to
-linear in temperature while the coil's need is not, so the onset at 27 C lies
-about 15 % below that at either end (29 against 34 and 35 at tt). A code
-latched at 27 C therefore holds for a step of 40 K either way (loaded Q 18.3
-to 27.4 from 27 to 67 C, 20.7 to 24.8 from -13 to 27 C), and one latched at
-either end holds at the other, but a code latched at 27 C and run at 85 C
-gives a loaded Q of 17.0 (``make coilmargin`` and ``signoff sim`` of the drift
-testbench at commit cbf1e16, tt).
+The needed slope depends on the corner as well as on the coil. Each bank unit
+that is switched in adds its switch's loss, which rises with temperature, so
+ff, at tuning code 21, needs more slope than ss at code 4, and the passive
+corner moves it too. With the bank's low-Vt switches one select holds the
+onset from 44 to 39 at ss and from 29 to 30 at ff, and ff keeps 1.87 of loaded
+Q below 30 (design failures note, sections 28 and 35). The select's law is
+close to linear in temperature while the coil's need is not, so the onset at
+27 C lies about 17 % below that at either end (30 against 36 and 36 at tt). A
+code latched at 27 C therefore holds for a step of 40 K either way (loaded Q
+19.1 to 26.0 from 27 to 67 C, 21.4 to 23.6 from -13 to 27 C), and one latched
+at either end holds at the other, but a code latched at 27 C and run at 85 C
+gives a loaded Q of 17.6, and one latched at 85 C and run at 27 C 31.7
+(``make coilmargin`` and ``signoff sim`` of the drift testbench with
+``--at drift_hot=85`` at commit 7e839ce, tt).
 
 A wrong select makes a latched code fail. The flat coil with COILTC = 2 gives
-onsets of 51 at -40 C and 24 at 85 C, so a code searched hot and run cold
-oscillates (net conductance -0.19 mS) and one searched cold and run hot gives
-a loaded Q of 11.8 and 6.4 dB of rejection. The top-metal coil with
-COILTC = 0 gives onsets of 20 and 43, with the same two failures (-0.22 mS,
-Q 11.5 and 6.3 dB). The search at power-up still finds the right code for the
+onsets of 53 at -40 C and 25 at 85 C, so a code searched cold and run hot
+oscillates (net conductance -0.20 mS) and one searched hot and run cold gives
+a loaded Q of 11.1 and 6.3 dB of rejection. The top-metal coil with
+COILTC = 0 gives onsets of 21 and 45, with the same two failures the other way
+round (-0.24 mS searched hot and run cold; Q 10.6 and 6.2 dB searched cold and
+run hot; ``make coilmargin`` at commit 7e839ce). The search at power-up still finds the right code for the
 temperature it runs at, whatever the select.
 
 6. Test mode
@@ -593,7 +613,7 @@ so the model meets the block's fall near the 1 dB swing and not only at small
 signal.
 
 The fitted values at each corner's own codes are listed below, from the
-``model`` testbench of the CI run of commit d7cfa41, with the gain error that
+``model`` testbench of the CI run of commit 7e839ce, with the gain error that
 the model_agreement row judges.
 
 .. list-table::
@@ -607,47 +627,47 @@ the model_agreement row judges.
      - ff
    * - Tuning code, back-off code
      - 12, 15
-     - 4, 16
      - 4, 17
+     - 5, 18
      - 22, 13
    * - gm (mS)
-     - 8.39
-     - 7.31
-     - 9.02
-     - 10.28
+     - 8.29
+     - 7.16
+     - 8.81
+     - 10.45
    * - l (nH), r_coil (ohm)
-     - 3.004, 4.72
-     - 2.996, 4.83
-     - 2.993, 4.92
-     - 3.005, 4.75
+     - 3.009, 4.65
+     - 3.004, 4.73
+     - 3.002, 4.80
+     - 3.009, 4.68
    * - c_fixed (pF), c_bit0 (fF)
-     - 1.935, 19.7
-     - 2.107, 23.2
+     - 1.933, 19.8
      - 2.097, 23.4
-     - 1.766, 16.6
+     - 2.090, 23.5
+     - 1.768, 16.6
    * - Cell conductance at the back-off code (mS)
      - 2.50
-     - 2.42
-     - 2.25
+     - 2.51
+     - 2.34
      - 2.44
    * - Buffer gain into 100 ohm (dB), r_out (ohm)
-     - -2.37, 23.7
-     - -2.46, 26.8
-     - -2.02, 21.1
-     - -2.13, 18.7
+     - -2.33, 23.5
+     - -2.42, 26.8
+     - -1.99, 21.0
+     - -2.10, 18.4
    * - Gain at 1950 MHz, model and transistors (dB)
-     - 14.51, 14.50
-     - 13.36, 13.34
-     - 15.01, 15.02
-     - 16.38, 16.38
+     - 14.04, 14.03
+     - 13.32, 13.30
+     - 14.60, 14.63
+     - 16.10, 16.11
    * - Gain error (dB)
-     - 0.006
-     - 0.017
-     - 0.008
-     - 0.001
+     - 0.004
+     - 0.019
+     - 0.028
+     - 0.004
 
 The model's compression is listed below from the same run. The transistor
-figures are those of the extracted core at the nominal back-off code. The
+figures are those of the extracted RF path at the nominal back-off code. The
 model_compression row limits the error to 1 dB.
 
 .. list-table::
@@ -661,39 +681,39 @@ model_compression row limits the error to 1 dB.
      - ff
    * - Back-off code
      - 15
-     - 16
      - 17
+     - 18
      - 13
    * - k_large (1/V\ :sup:`2`)
      - 0.36
-     - 0.29
-     - 0.56
+     - 0.28
+     - 0.54
      - 0.54
    * - k_gm (1/V\ :sup:`2`)
-     - 4.52
-     - 3.82
-     - 5.24
-     - 6.47
+     - 4.36
+     - 3.60
+     - 5.01
+     - 6.73
    * - k_buffer (1/V\ :sup:`2`)
-     - 0.095
-     - 0.120
-     - 0.094
-     - 0.079
+     - 0.089
+     - 0.110
+     - 0.085
+     - 0.076
    * - Output 1 dB compression, model (dBm)
-     - -4.10
-     - -3.84
-     - -4.74
-     - -4.72
-   * - Output 1 dB compression, extracted core (dBm)
-     - -4.69
-     - -4.30
-     - -5.08
-     - -5.17
+     - -3.94
+     - -3.78
+     - -4.57
+     - -4.65
+   * - Output 1 dB compression, extracted RF path (dBm)
+     - -4.48
+     - -4.16
+     - -5.13
+     - -5.03
    * - Error (dB)
-     - 0.59
-     - 0.46
-     - 0.34
-     - 0.45
+     - 0.54
+     - 0.38
+     - 0.56
+     - 0.38
 
 The bank and loss fits are set to be exact at the chosen tuning code, so the
 model's error grows away from it. ``make model`` carries the model over all 32
@@ -701,8 +721,8 @@ tuning codes and all 64 DAC codes at each corner, finds where its own ring test
 says the tank oscillates, and compares six code pairs that no testbench
 visits with transistor runs.
 
-The sweep's results are listed below (``make model`` at commit d7cfa41, run
-by ``make plots``). The errors are the largest over the code pairs of a
+The sweep's results are listed below (``make model``'s sweep at commit
+7e839ce, run with ``-j 2``). The errors are the largest over the code pairs of a
 corner, six where none falls on the chosen tuning code, and the model's onset
 comes from its own ring test after a kick.
 
@@ -721,33 +741,33 @@ comes from its own ring test after a kick.
      - 6
      - 5
    * - Peak frequency error (MHz)
-     - 6.8
-     - 5.3
-     - 5.4
-     - 4.8
+     - 7.1
+     - 5.8
+     - 6.7
+     - 4.9
    * - Peak gain error (dB)
-     - 0.30
-     - 0.23
-     - 0.16
-     - 0.67
+     - 0.29
+     - 0.20
+     - 0.14
+     - 0.75
    * - Loaded Q error
      - 5.1 %
-     - 2.1 %
-     - 2.1 %
-     - 5.5 %
+     - 2.3 %
+     - 2.8 %
+     - 5.4 %
    * - Onset at the chosen tuning code, model and transistors
-     - 29, 29
-     - 32, 32
+     - 30, 30
      - 34, 34
-     - 25, 25
+     - 36, 36
+     - 26, 25
    * - Model onset over the tuning codes
-     - 21 to 48
-     - 28 to none
-     - 30 to none
-     - 16 to 29
+     - 22 to 49
+     - 29 to none
+     - 31 to none
+     - 17 to 30
 
-"None" means that no DAC code reaches onset at tuning codes 21 and up at ss
-and 28 and up at ss_cold, where the model's centre frequency lies at 1770 MHz
+"None" means that no DAC code reaches onset at tuning codes 20 and up at ss
+and 28 and up at ss_cold, where the model's centre frequency lies at 1780 MHz
 or below.
 
 The model leaves out noise, the supply and its ripple, common-mode behaviour,
@@ -768,26 +788,76 @@ folders of the testbenches and of the model sweep.
 .. figure:: response.png
 
    Gain from the input pins into 100 ohm at each corner's back-off code,
-   extracted core, from ``make plots`` at commit d7cfa41.
+   extracted RF path, from the steps of ``make plots`` at commit 7e839ce.
 
 .. figure:: conductance.png
 
    Net tank conductance at f0 against QCODE in the core testbench at every
-   corner, extracted core, from ``make plots`` at commit d7cfa41.
+   corner, extracted RF path, from the steps of ``make plots`` at commit
+   7e839ce.
 
 .. figure:: compression.png
 
    Output against input power at the corner with the lowest compression point
-   and its nominal back-off code, with the 1 dB point marked, extracted core,
-   from ``make plots`` at commit d7cfa41.
+   and its nominal back-off code, with the 1 dB point marked, extracted RF
+   path, from the steps of ``make plots`` at commit 7e839ce.
 
 .. figure:: tuning.png
 
    Centre frequency of the behavioural model against TUNE at every corner,
-   at the back-off code, from the model sweep of ``make plots`` with the
-   commit d7cfa41.
+   at the back-off code, from the model sweep of ``make model`` at commit
+   7e839ce.
 
-.. figure:: core_layout.png
+.. figure:: layout.png
 
-   The drawn core (negative-resistance cell and tuning bank), from
-   ``make layout`` (``layout/plot_core.py``).
+   The drawn core, gm stage and buffer with their areas, from ``make layout``
+   (``layout/plot_layout.py``).
+
+9. Layout
+=========
+
+Three blocks are drawn, each by a short Magic script from the kit's device
+generators (``layout/qtank_core.tcl``, ``layout/qtank_gm.tcl`` and
+``layout/qtank_buffer.tcl``, with the drawing procedures they share in
+``layout/draw.tcl``). ``make layout`` writes each block's GDS and LEF, checks
+DRC in the kit's KLayout deck and in Magic, LVS against the schematic and the
+LEF, and renders the picture of section 8. The table gives each block's size
+and the metal of its pins, as its LEF has them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 62
+
+   * - Block
+     - Size (um), area
+     - Pins
+   * - qtank_core
+     - 193.7 x 286.6, 55 507 um\ :sup:`2`
+     - TP and TN in met4 at the sides, QBIAS and TUNE4 to TUNE0 in met3, VDD
+       and VSS in met2 on both edges
+   * - qtank_gm
+     - 110.0 x 64.8, 7 121 um\ :sup:`2`
+     - TP and TN in met4 on the top edge, INP and INN in met4 on the bottom
+       edge, NBIAS in met3, VDD and VSS in met2
+   * - qtank_buffer
+     - 204.4 x 80.7, 16 488 um\ :sup:`2`
+     - TP and TN in met4 on the top edge, OUTP and OUTN in met4 on the bottom
+       edge, NBIAS in met3, VDD and VSS in met2
+
+Each block is matched as its function needs. In the core the four follower
+halves lie ABBA in isolated p-wells with the body on the source, C1 is split
+into mirrored arrays and C3 into two halves, one plate each way, so that S1
+and S2 see the same bottom plate, the sinks and cascodes are common-centroid,
+and the bank's units form a common-centroid array with dummies, each bit
+switched differentially by a low-Vt device whose on-resistance is small
+enough that the onset law holds at the high tuning codes of ff. In the gm stage
+the input pair is one row of 58 fingers, a dummy at each end and the finger
+pairs around each drain in the order M1 M2 M2 M1, with a gate bus above and
+below the row, so both gates see the same wiring, and the cascodes at the row's
+ends. In the buffer the four followers lie M1A M2A M2B M1B in one deep n-well,
+each in its own p-well with the body on the source, the sinks form a
+cross-coupled quad in two rows and the cascodes lie MC1 MC2 MC2 MC1. TP and TN
+leave each block on equal lengths of the same width, and so do OUTP and OUTN.
+The drawn blocks add about 7 fF (gm stage) and 50 fF (buffer) to each tank
+pin, and the core's fixed MIM is 2 by 2 um to give that back to the tuning
+range.

@@ -469,9 +469,10 @@ another run.
 The review of the temperature law re-ran CI on a clean clone and then gave
 the bench reference IREF a tolerance and a temperature coefficient, changed
 the supply after the search, loaded the netlists with ngspice's model check
-on and put extra capacitance on the tank nodes. The last finding (R36) is
-taken up when the gm stage and the buffer are drawn. Figures below come from
-the CI run of commit d7cfa41 unless a row names another run.
+on and put extra capacitance on the tank nodes. R36 was taken up when the gm
+stage and the buffer were drawn. Figures below come from the CI run of commit
+d7cfa41, and those of R36 from the CI run of commit 7e839ce, unless a row names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -525,6 +526,19 @@ the CI run of commit d7cfa41 unless a row names another run.
        and runs its operating point at every corner.
      - ``modelcheck`` bench at every corner (row model_check, no device
        refused)
+   * - R36
+     - The drawn gm stage and buffer would push the tuning codes off the
+       bank's low end: ss, ss_cold and the ff crossing with high passives
+       sat at code 4 of 0 to 31, and 60 fF more a side moved ss to 3.
+     - medium
+     - The gm stage and buffer are drawn (about 7 and 50 fF more on each
+       tank pin), which moved ss and ss_cold to code 3. The fixed MIM is cut
+       from 4 by 4 to 2 by 2 um, which brings them back to 4 at ss and 5 at
+       ss_cold, with 12 at tt and 22 at ff. A row holds every tuning code
+       between 2 and 29.
+     - ``core`` bench at every corner (row tuning_room); ``core`` bench at
+       the crossings, 4 to 22 with the lossier coil too (``make crossings``
+       at commit 7e839ce)
 
 The review also found that a coil whose loss follows the kit's top-metal
 coefficient (3.5e-3/K) moved the onset from code 19 at -40 C to 41 at 85 C

@@ -1006,6 +1006,6 @@ its switch, whose on-resistance rises with temperature, and ff uses 21 of
 the 31 units. Twice the switch width halved that move but cost about two
 tuning codes of off-state capacitance at ss, where the code is 4. Low-Vt
 switches of the same size (``nfet_01v8_lvt``) cut the move at ff from +2.8
-to +1.4 codes with no loss of tuning range. With them the metal-coil drift
-bench gives onsets 29 and 30 at ff and Q from 20.01 to 28.13 (``signoff
-sim`` of ``coildrift`` at ff, tt and ss, before the CI run that records it).
+to +1.4 codes with no loss of tuning range. With them the CI run of commit
+7e839ce gives metal-coil onsets of 29 and 30 at ff and a loaded Q of 20.01 to
+28.13, and every row is met.

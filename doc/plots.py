@@ -65,7 +65,7 @@ def response(folder, corners, out):
     axis.axvline(2110, color="grey", linewidth=0.6, linestyle="--")
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("gain, input pins to 100 ohm (dB)")
-    finish(figure, axis, "Response at the back-off code, extracted core", out / "response.png")
+    finish(figure, axis, "Response at the back-off code, extracted RF path", out / "response.png")
 
 
 def conductance(folder, corners, out):
@@ -76,7 +76,7 @@ def conductance(folder, corners, out):
     axis.axhline(0, color="grey", linewidth=0.6)
     axis.set_xlabel("QCODE")
     axis.set_ylabel("net tank conductance at f0 (mS)")
-    finish(figure, axis, "Core bench: conductance against DAC code, extracted core", out / "conductance.png")
+    finish(figure, axis, "Core bench: conductance against DAC code, extracted RF path", out / "conductance.png")
 
 
 def worst_compression_corner(folder, corners):
@@ -114,7 +114,7 @@ def compression(folder, corners, out):
               label=f"1 dB point, {output_1db:.2f} dBm out")
     axis.set_xlabel("input power at the pins, 100 ohm (dBm)")
     axis.set_ylabel("output power into 100 ohm (dBm)")
-    finish(figure, axis, f"Compression at the worst corner ({corner}), extracted core", out / "compression.png")
+    finish(figure, axis, f"Compression at the worst corner ({corner}), extracted RF path", out / "compression.png")
 
 
 def tuning(folder, corners, out):
