@@ -17,22 +17,24 @@ LIMITS  = ROOT / "signoff" / "ikat_qtank.limits.toml"
 OWN     = ROOT / "signoff" / "ikat_qtank.toml"
 TYPICAL = "tt"
 
-# view and corner wording of each bench's figures
+# view and corner wording of each bench's figures: every whole-resonator
+# bench simulates the extracted gm stage, core and buffer
+RF_PATH = "extracted RF path"
 VIEWS = {
-    "response":    "extracted RF path",
-    "noise":       "extracted RF path",
-    "compression": "extracted RF path",
-    "largesignal": "extracted RF path",
-    "supply":      "extracted RF path",
-    "current":     "extracted RF path",
-    "stability":   "extracted RF path",
-    "system":      "extracted RF path",
-    "core":        "extracted RF path",
-    "drift":       "extracted RF path",
-    "supplydrift": "extracted RF path",
-    "coildrift":   "extracted RF path",
-    "irefdrift":   "extracted RF path",
-    "modelcheck":  "extracted RF path",
+    "response":    RF_PATH,
+    "noise":       RF_PATH,
+    "compression": RF_PATH,
+    "largesignal": RF_PATH,
+    "supply":      RF_PATH,
+    "current":     RF_PATH,
+    "stability":   RF_PATH,
+    "system":      RF_PATH,
+    "core":        RF_PATH,
+    "drift":       RF_PATH,
+    "supplydrift": RF_PATH,
+    "coildrift":   RF_PATH,
+    "irefdrift":   RF_PATH,
+    "modelcheck":  RF_PATH,
     "startup":     "schematic",
     "model":       "model",
     "sequencer":   "RTL",
